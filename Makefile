@@ -1,0 +1,45 @@
+# Sharne: build the views that sign-off simulates, run the tests, run the main job.
+#   make            netlists of every leaf cell and the logic's views
+#   make test       the project's own tests (pytest)
+#   make main       the transistor-level modulator at typical at CODE=$(CODE): figures and a spectrum PNG
+#   make signoff    the whole sign-off (signoff run), minutes
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := clkgen bias ota comparator tune_array sc1 sc2
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CODE ?= 4
+
+.PHONY: all netlists test main signoff clean check-generated
+all: netlists ctrl
+
+netlists: $(NETLISTS)
+
+# The tuning array's schematic is generated; the committed copy must equal the generator's output.
+cells/tune_array/tune_array.sch: tools/gen_tune_array.py tools/sch_draft.py
+	python3 tools/gen_tune_array.py $@
+
+check-generated:
+	python3 tools/gen_tune_array.py build/check/tune_array.sch
+	cmp build/check/tune_array.sch cells/tune_array/tune_array.sch
+
+.SECONDEXPANSION:
+build/xschem/%.spice: cells/$$*/$$*.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (build/xschem/$*.log)"; exit 1; }
+
+include rtl/ctrl.mk
+
+test: all
+	python3 -m pytest -q tests
+
+main: all
+	python3 benches/top.py --code $(CODE) --corner tt --png build/top/spectrum_code$(CODE).png
+
+signoff: all
+	signoff run signoff/sharne.toml
+
+clean:
+	rm -rf build

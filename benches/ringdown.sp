@@ -1,0 +1,94 @@
+Sharne ringdown: the resonator open loop, one DAC kick at each of the nine codes, 64 clocks of ring-down each
+* One transient steps through CODE 0..8, 69 clocks a code: 4 clocks of RST (the code changes then),
+* one clock whose phase 2 kicks cell 1 through the DAC (d = +1), then 64 clocks of free ring-down.
+* The input is at VCM through 1 kOhm a side (u = 0). The resonator alone: its eight phase lines come from
+* the bench with clkgen's timing at typical (9 ns gap, delayed phases falling 3 ns later), 1 ns edges,
+* through 50 Ohm; VCM and the OTA bias come from the bias block on the 10 uA bench current.
+* benches/ringdown_post.py fits v1[n] = c1 v1[n-1] + c2 v1[n-2] + c0 a code and prints
+* cf_error_pct_fs (worst of nine) and pole_radius_min (least of nine).
+
+.include ../cells/resonator.spice
+
+.param T=500n clocks=69 tseg={clocks*T}
+* real edges on the bench's logic lines: 100 Ohm into the 20 fF wire and gate load of each line
+.param redge=100 cedge=20f
+
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Ibias VDD IBIAS 10u
+Vpd PD 0 0
+.param rph=50
+Vp1 p1s 0 PULSE(0 {vdd} 4.5n 1n 1n 240n 500n)
+Vp1b p1bs 0 PULSE({vdd} 0 4.5n 1n 1n 240n 500n)
+Vp1d p1ds 0 PULSE(0 {vdd} 4.5n 1n 1n 243n 500n)
+Vp1db p1dbs 0 PULSE({vdd} 0 4.5n 1n 1n 243n 500n)
+Vp2 p2s 0 PULSE(0 {vdd} 254.5n 1n 1n 240n 500n)
+Vp2b p2bs 0 PULSE({vdd} 0 254.5n 1n 1n 240n 500n)
+Vp2d p2ds 0 PULSE(0 {vdd} 254.5n 1n 1n 243n 500n)
+Vp2db p2dbs 0 PULSE({vdd} 0 254.5n 1n 1n 243n 500n)
+Rp1 p1s P1 {rph}
+Rp1b p1bs P1B {rph}
+Rp1d p1ds P1D {rph}
+Rp1db p1dbs P1DB {rph}
+Rp2 p2s P2 {rph}
+Rp2b p2bs P2B {rph}
+Rp2d p2ds P2D {rph}
+Rp2db p2dbs P2DB {rph}
+
+xbias VDD VSS IBIAS PD VBN VCN VCP VBP VCM BIAS_OK bias
+
+* u = 0: both inputs at VCM through the 1 kOhm source
+Rinp VCM VINP 1k
+Rinn VCM VINN 1k
+
+* code lines: segment s = floor(t/tseg) runs CODE s; each line changes 2 ns after the segment's first CLK rise
+Bsap sap_s 0 V={vdd}*u(floor((time-2n)/tseg)-3.5)
+Bsan san_s 0 V={vdd}*u(3.5-floor((time-2n)/tseg))
+Bt0 t0_s 0 V={vdd}*u(abs(floor((time-2n)/tseg)-4)-0.5)
+Bt1 t1_s 0 V={vdd}*u(abs(floor((time-2n)/tseg)-4)-1.5)
+Bt2 t2_s 0 V={vdd}*u(abs(floor((time-2n)/tseg)-4)-2.5)
+Bt3 t3_s 0 V={vdd}*u(abs(floor((time-2n)/tseg)-4)-3.5)
+* RST for the first 4 clocks of each segment; the kick in phase 2 of clock 4, 20 ns after phase 2 starts
+Brst rst_s 0 V={vdd}*u(3.5-floor((time-2n-floor((time-2n)/tseg)*tseg)/T))
+Bd d_s 0 V={vdd}*u(time-floor(time/tseg)*tseg-4*T-T/2-20n)*u(5*T+1n-(time-floor(time/tseg)*tseg))
+Vdb db_s 0 0
+Rsap sap_s SAP {redge}
+Csap SAP 0 {cedge}
+Rsan san_s SAN {redge}
+Csan SAN 0 {cedge}
+Rt0 t0_s T0 {redge}
+Ct0 T0 0 {cedge}
+Rt1 t1_s T1 {redge}
+Ct1 T1 0 {cedge}
+Rt2 t2_s T2 {redge}
+Ct2 T2 0 {cedge}
+Rt3 t3_s T3 {redge}
+Ct3 T3 0 {cedge}
+Rrst rst_s RST {redge}
+Crst RST 0 {cedge}
+Rd d_s D {redge}
+Cd D 0 {cedge}
+Rdb db_s DB {redge}
+Cdb DB 0 {cedge}
+
+xres VDD VSS VCM VINP VINN V1P V1N V2P V2N SUMP SUMN D DB RST T3 T2 T1 T0 SAP SAN
++ VBN VCN VCP VBP P1 P1B P2 P2B P1D P1DB P2D P2DB resonator
+* the comparator's input as the sum nodes' load
+Csump SUMP VSS 20f
+Csumn SUMN VSS 20f
+
+.control
+set num_threads=1
+save v(V1P) v(V1N) v(V2P) v(V2N)
+tran 25n 310.5u
+if length(time) < 10
+  echo "ringdown: transient failed"
+  quit 1
+end
+linearize v(V1P) v(V1N) v(V2P) v(V2N)
+let v1 = v(V1P) - v(V1N)
+let v2 = v(V2P) - v(V2N)
+wrdata ringdown.txt v1 v2
+quit 0
+.endc
+.end

@@ -1,0 +1,58 @@
+Sharne top at CODE {code}: whole macro, -6 dBFS tone at the drawn centre through 1 kOhm a side
+* Filled in by benches/top.py (fields in braces). Every analog block is transistors; the logic runs as its
+* synthesised netlist in d_cosim with kit buffers on its outputs.
+.include {header}
+.include {netlist}
+.include {root}/cells/sharne.spice
+.include {ctrl}
+
+Vdd VDD 0 {{vdd}}
+Vss VSS 0 0
+* 2 MHz clock, CLK high is phase 1: a smooth square (10-90% in about 1 ns, no breakpoints: the
+* event-driven logic makes ngspice restart its time step at every source breakpoint), 100 Ohm source
+Bclk clks 0 V={{vdd}}/2*(1+tanh(175*sin(2*pi*2e6*time)))
+Rclk clks CLK 100
+* power-down released in phase 1, 5.1 us in: IBIAS has been on for 5 us (the datasheet's precondition)
+Vpd pds 0 PWL(0 {{vdd}} {pdfall} {{vdd}} {pdfall2} 0)
+Rpd pds PD 100
+Ibias VDD IBIAS 10u
+* CODE through 1 kOhm: static for the whole run
+Vc3 c3s 0 {c3}
+Rc3 c3s CODE3 1k
+Vc2 c2s 0 {c2}
+Rc2 c2s CODE2 1k
+Vc1 c1s 0 {c1}
+Rc1 c1s CODE1 1k
+Vc0 c0s 0 {c0}
+Rc0 c0s CODE0 1k
+* input: common mode VDD/2, A cos(2 pi f0 t) a side = -6 dBFS differential, 1 kOhm source a side
+Vcmi cmi 0 {{vdd/2}}
+Vip ips cmi SIN(0 {side} {fin} 0 0 90)
+Vin ins cmi SIN(0 {{-{side}}} {fin} 0 0 90)
+Rip ips VINP 1k
+Rin ins VINN 1k
+* pin loads
+Cdout DOUT 0 50f
+Cready READY 0 50f
+Cerr CODE_ERR 0 50f
+Cvcm VCM 0 1p
+
+xdut VDD VSS VINP VINN CLK PD CODE3 CODE2 CODE1 CODE0 IBIAS VCM DOUT READY CODE_ERR sharne
+
+* Newton and truncation tolerances for a run this long: 10 uV and 0.1 nA absolute, truncation 20x looser
+* (the criteria of sharne.codes look at dB and density, not at 1e-4 of a state)
+.options reltol=1e-3 trtol=20 vntol=1e-5 abstol=1e-10 chgtol=1e-13
+.control
+set num_threads=1
+save v(DOUT) v(READY) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+tran 100n {stop}
+if length(time) < 10
+  echo "top: transient failed"
+  quit 1
+end
+let v1 = v(xdut.v1p) - v(xdut.v1n)
+let v2 = v(xdut.v2p) - v(xdut.v2n)
+wrdata {out} v(DOUT) v(READY) v1 v2
+quit 0
+.endc
+.end

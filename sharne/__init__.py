@@ -1,0 +1,1 @@
+"""Sharne's measurements and loop equations: product code that the benches and the model call."""

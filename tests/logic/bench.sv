@@ -1,0 +1,165 @@
+// Self-checking bench of sharne_ctrl against a behavioural reference model.
+//
+// The reference model is written from the specification, not from the RTL: it counts
+// rising edges since PD's release with an integer, keeps the BIAS_OK level sampled at
+// every edge in a history, and decodes codes with a look-up table. Every output is
+// compared (with ===, so X or Z counts as a mismatch) 100 ns after each rising edge,
+// 100 ns after each falling edge, and 5 ns after every PD change (clock running or
+// stopped). Stimulus: directed codes 0..15, random codes (fixed seed), PD pulses in
+// the middle of the count, BIAS_OK early, late, absent and dropping after READY, and
+// the clock stopped high and low with PD high and low.
+// Prints "failures = N" (N = compare events with any mismatch) and "checks = M".
+`timescale 1ns / 1ps
+`default_nettype none
+
+module bench;
+  localparam real TCLK = 500.0;   // 2 MHz
+
+  logic       CLK = 1'b0, PD = 1'b1, BIAS_OK = 1'b0;
+  logic [3:0] CODE = 4'd4;
+  wire  [3:0] T;
+  wire        SAP, SAN, RST, READY, CODE_ERR;
+
+  sharne_ctrl dut (.CLK, .PD, .CODE, .BIAS_OK, .T, .SAP, .SAN, .RST, .READY, .CODE_ERR);
+
+  // ---------------- reference model ----------------
+  int   edge_n = -1;            // index of the last rising edge since PD's release
+  bit   bias_hist [0:1_000_000];
+  bit   m_ready = 0, m_err = 0;
+  int   m_code = 4;
+
+  // |code - 4| thermometer and sign, table form
+  function automatic logic [5:0] decode(int code);   // {T3 T2 T1 T0, SAP, SAN}
+    case (code)
+      0: return 6'b1111_01;  1: return 6'b0111_01;  2: return 6'b0011_01;
+      3: return 6'b0001_01;  4: return 6'b0000_10;  5: return 6'b0001_10;
+      6: return 6'b0011_10;  7: return 6'b0111_10;  8: return 6'b1111_10;
+      default: return 6'bxxxx_xx;
+    endcase
+  endfunction
+
+  always @(posedge PD) begin    // asynchronous reset
+    edge_n = -1; m_ready = 0; m_err = 0; m_code = 4;
+  end
+
+  always @(posedge CLK) if (!PD) begin
+    edge_n++;
+    bias_hist[edge_n] = BIAS_OK;
+    // READY at edge n >= 32 once BIAS_OK sampled at edge n-2 was high
+    if (!m_ready && edge_n >= 32 && bias_hist[edge_n - 2]) m_ready = 1;
+    if (CODE <= 8) begin m_code = CODE; m_err = 0; end
+    else m_err = 1;
+  end
+
+  // ---------------- checker ----------------
+  int failures = 0, checks = 0;
+  task automatic check(string where);
+    logic [5:0] d;
+    logic [9:0] got, exp;
+    d   = decode(m_code);
+    exp = {d[5:2], d[1], d[0], ~m_ready, m_ready, m_err};
+    got = {T, SAP, SAN, RST, READY, CODE_ERR};
+    checks++;
+    if (got !== exp) begin
+      failures++;
+      if (failures <= 20)
+        $display("MISMATCH %s t=%0t edge=%0d code_in=%0d: got T=%b SAP=%b SAN=%b RST=%b READY=%b ERR=%b, expected T=%b SAP=%b SAN=%b RST=%b READY=%b ERR=%b",
+                 where, $time, edge_n, CODE, got[9:6], got[5], got[4], got[3], got[2], got[1],
+                 exp[9:6], exp[5], exp[4], exp[3], exp[2], exp[1]);
+    end
+  endtask
+
+  always @(posedge CLK) begin #100; check("after rise"); end
+  always @(negedge CLK) begin #100; check("after fall"); end
+  always @(PD)          begin #5;   check("after PD");   end
+
+  // ---------------- stimulus ----------------
+  bit clk_run = 0;
+  always begin                 // toggles on a fixed 250 ns grid while clk_run
+    #(TCLK / 2);
+    if (clk_run) CLK = ~CLK;
+  end
+
+  // run n clocks; inputs change 125 ns after the falling edge (mid low phase)
+  task automatic clocks(int n);
+    repeat (n) begin
+      @(negedge CLK); #125;
+    end
+  endtask
+
+  task automatic stop_clock(bit level);   // stop with CLK at 'level'
+    if (level) @(posedge CLK); else @(negedge CLK);
+    clk_run = 0;               // the next half-period tick leaves CLK where it is
+    #10;
+  endtask
+
+  integer seed = 32'h5EED_C7A1;
+  int     r;
+
+  initial begin
+    // 0) power-up: PD high, clock stopped low, then PD checked with the clock stopped
+    #1000;
+    PD = 1'b1; #1000;
+
+    // 1) wake-up with BIAS_OK early: READY at edge 32
+    clk_run = 1;
+    clocks(3);
+    BIAS_OK = 1; PD = 0;
+    clocks(40);
+    if (!READY) $display("NOTE: READY not up after 40 clocks (early bias)");
+
+    // 2) directed codes 0..15 and back to valid
+    for (int c = 0; c < 16; c++) begin CODE = c; clocks(2); end
+    CODE = 15; clocks(1); CODE = 9; clocks(1); CODE = 3; clocks(2);
+    CODE = 8; clocks(1); CODE = 12; clocks(2); CODE = 0; clocks(1);
+
+    // 3) PD pulse in the middle of the count (edge ~10 and ~20), clock running
+    PD = 1; clocks(2); PD = 0; clocks(10);
+    #37 PD = 1; #200 PD = 0;          // short asynchronous pulse, not at an edge
+    clocks(20);
+    PD = 1; clocks(1); PD = 0;
+    clocks(40);
+
+    // 4) BIAS_OK late: goes high at edge ~45 -> READY 2 edges later
+    PD = 1; BIAS_OK = 0; clocks(2); PD = 0;
+    clocks(45); BIAS_OK = 1; clocks(6);
+    // BIAS_OK drops after READY: READY holds
+    BIAS_OK = 0; clocks(5); BIAS_OK = 1;
+
+    // 5) BIAS_OK high just in time (edge 30) and just too late (edge 31)
+    for (int late = 29; late <= 32; late++) begin
+      PD = 1; BIAS_OK = 0; clocks(2); PD = 0;
+      clocks(late); BIAS_OK = 1; clocks(40 - late);
+    end
+
+    // 6) BIAS_OK absent: READY stays low for 100 clocks
+    PD = 1; BIAS_OK = 0; clocks(2); PD = 0; CODE = 7;
+    clocks(100);
+
+    // 7) clock stopped high and low, PD asserted and released while stopped
+    BIAS_OK = 1; clocks(5);
+    stop_clock(1); PD = 1; #2000; CODE = 11; #2000; PD = 0; #2000;
+    clk_run = 1; clocks(40);
+    stop_clock(0); PD = 1; #2000; PD = 0; #1000; PD = 1; #1000; PD = 0; #2000;
+    clk_run = 1; clocks(40);
+    stop_clock(0); #3000;             // clock stopped with PD low: state holds
+    clk_run = 1; clocks(3);
+
+    // 8) random codes, BIAS_OK and rare PD pulses
+    for (int i = 0; i < 3000; i++) begin
+      r = $random(seed);
+      CODE = r[3:0];
+      if (r[15:8] == 8'd0) BIAS_OK = ~BIAS_OK;
+      if (r[31:22] == 10'd7) begin PD = 1; clocks(1 + r[5:4]); PD = 0; end
+      else if (r[31:22] == 10'd9) begin #(50 + r[7:4] * 10) PD = 1; #30 PD = 0; end
+      clocks(1);
+    end
+
+    #1000;
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,85 @@
+# Design notes
+
+Each design failure met while building Sharne, with its cause and fix. Figures name the run that made them;
+all are from schematic (transistor) simulations or from the project's own Python, never from layout.
+
+## Resonator (tune_array, sc1, sc2)
+
+1. **The resonator simulated at 2.3 s a clock.** The first tuning array drew every bank group with its own
+   three clocked transmission gates per bank and side, and 15 NAND/inverter pairs gating the phases with
+   the code and sign: 248 MOSFETs in the array alone, 9,856 Newton iterations for 20 clocks.
+   Cause: every BSIM4 device is evaluated at every iteration, clocked or not.
+   Fix: C2a of one side and Cya of the other see the same plate voltage in both phases, and so do Cx21 and
+   Cyq: each pair now shares its bottom-plate node and switches. The groups join a bank bus through
+   static thermometer gates, and the bus samples through one phase gate and one static sign gate (SAP and
+   SAN are each other's complement). 76 MOSFETs; 0.23 s a clock with stand-in amplifiers (scratch run).
+2. **reltol.** reltol = 1e-4 with gear cost 4x the time of reltol = 1e-3 with the trapezoidal rule. A
+   136-clock ring-down of code 0 gave r = 0.99931 and 0.99930 and centres 0.0047% and 0.0038% of fs
+   from the drawn value with the two settings (scratch runs with a stand-in amplifier of gain 4000), so
+   the benches run at 1e-3. The logic as kit transistors is the exception (below).
+3. **The ring-down record was shortened from 128 to 64 clocks a code.** With the real cells one
+   1,224-clock ring-down took more than 17 minutes at tt (signoff sim, ten samples side by side), and
+   the row needs ten mismatch samples and four corners. The fit of a noiseless second-order recurrence
+   does not need 128 samples: on the same record, 64 samples gave r = 0.99943 against 0.99940 from 130,
+   and the same centre to 1e-5 of fs (scratch run, tt). The eight phase lines of the resonator-alone
+   benches (ringdown, settle) come from bench sources with clkgen's typical timing, 1 ns edges and 50 Ohm,
+   which takes clkgen's 84 devices out of those runs; the top bench keeps clkgen.
+4. **The comparator's coefficient must equal the resonator's exactly.** With y = -(a_y v1 + v2) and the
+   resonator's a, |NTF| at DC is 2(1 + a)/(1 + a_y) and at fs/2 2(1 - a)/(1 - a_y): any difference lifts
+   one of them above 2. So the sum network takes n units of v1 against Cq = 2 Cf1 = 48 units of v2, the
+   same unit and count as the bank's 2|a| Cf1, and the ntf bench reads both from the netlist.
+
+## Measurements
+
+5. **The density window from 16 tone phases refused a correct loop.** The ideal loop with a 1e-3 FS dither
+   fell outside the range of 16 undithered phases in 2 of 54 trials (code 4, whose two interleaved
+   first-order loops wander most). Fix: the window is the range, or the mean +- 4 sigma if wider, of 16
+   phases each with and without 8 seeded dithers, and three bits of the record more; 216 dithered trials
+   then all scored 9 (scratch script), and a swapped DAC sign, a flipped a and a stuck comparator score 0,
+   2 and 0 of 9 (tests/test_measures.py).
+6. **The NTF evaluation hit a singular matrix at the notch**, where (zI - A) has the resonator's pole on
+   the unit circle. Fix: NTF = det / (det + g c adj(zI - A) b), finite everywhere.
+
+## OTA and bias (first cut)
+
+7. **Gain only 66.6 dB.** Current sources sat 0.05 to 0.08 V above Vdsat (gds 13 to 17 uS). Fix: Vov 0.10 and
+   0.135 V at L = 3 um, Vds about 2 Vov through the cascode bias legs: 73 dB at the centre (ota_char, tt).
+8. **Cascode bias legs far off** (VCN = 1.25 V, VCP = 0.12 V, wasting the swing). Fix: replica stacks sized from
+   a sweep of the legs alone at tt and at ss, 0 C.
+9. **A dead state of the bias** (VCN = 0 with VBP = VDD, the state power-down leaves), seen as a 55 uA supply in a
+   clocked run from 0 V. Fix: a start-up trickle into VCN, off in power-down.
+10. **CMFB converged at 3% a clock**: the sinks' 4 pF of gate hung on the control node against 0.22 pF of Cc.
+    Fix: the CMFB controls 20% of each sink, Cc = Cs = 4 units a side: from 0 V within 15 mV in about 15 clocks.
+
+## Clock generator and comparator
+
+11. **Power-down leakage of 302 nA at ff, 70 C** in the comparator: standard pfet_01v8 at L = 0.15 um leaks about
+    27 nA/um there, the hvt device 0.03 nA/um. Fix: every logic PMOS in both cells is hvt: 0.8 nA (comparator)
+    and 0.68 nA (clkgen, clock stopped) (comparator_char and clkgen_char, ff 70 C).
+12. **A race in the hold flip-flop (found on paper).** Clocked on P2D falling, it would capture RST's new value
+    (RST moves 1 ns after CLK rises, P2D falls 4 to 6 ns after) and not hold through the first phase 2. Fix: a
+    chain of three latches sampling at P2D rising and handing over in phase 1.
+13. **Delayed phases out of range while tuning** (4.84 ns at ss 70 C, then 1.90 ns at ff). Fix: delay-chain L = 1.4 um,
+    feedback L = 2.6 um: 2.47 to 4.00 ns, gap 7.4 ns at ff 70 C (clkgen_char).
+
+## Logic
+
+14. **Reset inverter copied 15 times (63 cells).** abc made one per flop; fix: opt_merge -share_all after abc, and
+    lpflow cells excluded.
+15. **check -assert: outputs "used but has no driver".** Yosys lacked the kit cells' pin directions; fix: read_liberty -lib.
+16. **43 cells, over the 40 budget.** Fix: an LFSR wake timer and one code register with a combinational decode (39 cells),
+    at the cost of glitches of about 1 ns on T1/T2 at a code change, which happens only on CLK's rising edge in phase 1.
+17. **The logic as kit transistors mis-clocked in ngspice**: with the trapezoidal rule the LFSR took a wrong bit by the
+    11th clock; with gear at the default reltol a dfstp took a 1 with D = 0 once in 64 clocks. Fix: method = gear,
+    reltol = 1e-4 in every deck that runs the logic as kit transistors (wake, pd, active).
+18. **A d_cosim that cannot open its .vvp only warns and drives nothing**, and ngspice lower-cases the path. Fix: the
+    top bench copies the .vvp into its run folder, names it by a relative path, and counts a code whose READY never
+    rises as failed.
+19. **The first ORFS run had 89 cells** (a 0.5 ns uncertainty applied to hold, and port buffers). Fix: uncertainty on
+    setup only (0.05 ns on hold), DONT_BUFFER_PORTS, the flow placing the project's own netlist.
+20. **write_sdc drops set_timing_derate.** The per-corner timing check reads the project's own constraint file.
+
+## Run times (F9)
+
+Measured on this machine (8 cores, other simulations running beside them), wall time of one run:
+see the table in the README's results section, which names each run.
