@@ -2,7 +2,8 @@
 #   make            netlists of every leaf cell and the logic's views
 #   make test       the project's own tests (pytest)
 #   make main       the transistor-level modulator at typical at CODE=$(CODE): figures and a spectrum PNG
-#   make signoff    the whole sign-off (signoff run), minutes
+#   make signoff    the whole sign-off (signoff run), about an hour on 8 cores
+#   make top-long   the top bench at typical with the plan's 32 + 256-clock record, by hand (hours)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -10,7 +11,7 @@ CELLS := clkgen bias ota comparator tune_array sc1 sc2
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CODE ?= 4
 
-.PHONY: all netlists test main signoff clean check-generated
+.PHONY: all netlists test main signoff top-long clean check-generated
 all: netlists ctrl
 
 netlists: $(NETLISTS)
@@ -32,7 +33,7 @@ build/xschem/%.spice: cells/$$*/$$*.sch
 
 include rtl/ctrl.mk
 
-test: all
+test: all check-generated ctrl-test
 	python3 -m pytest -q tests
 
 main: all
@@ -40,6 +41,9 @@ main: all
 
 signoff: all
 	signoff run signoff/sharne.toml
+
+top-long: all
+	python3 benches/top.py --corner tt --settle 32 --record 256
 
 clean:
 	rm -rf build

@@ -15,7 +15,13 @@ Rclk clks CLK 100
 * power-down released in phase 1, 5.1 us in: IBIAS has been on for 5 us (the datasheet's precondition)
 Vpd pds 0 PWL(0 {{vdd}} {pdfall} {{vdd}} {pdfall2} 0)
 Rpd pds PD 100
-Ibias VDD IBIAS 10u
+* the chip's reference: a 10 uA sink mirrored by a PMOS from its own supply, so the IBIAS pin floats toward
+* VDD while the macro refuses the current in power-down (an ideal current source would force it)
+Vref vref 0 {{vdd}}
+Iref mref 0 10u
+XMr mref mref vref vref sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMo ibm mref vref vref sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Vib ibm IBIAS 0
 * CODE through 1 kOhm: static for the whole run
 Vc3 c3s 0 {c3}
 Rc3 c3s CODE3 1k
@@ -39,13 +45,14 @@ Cvcm VCM 0 1p
 
 xdut VDD VSS VINP VINN CLK PD CODE3 CODE2 CODE1 CODE0 IBIAS VCM DOUT READY CODE_ERR sharne
 
-* Newton and truncation tolerances for a run this long: 10 uV and 0.1 nA absolute, truncation 20x looser
-* (the criteria of sharne.codes look at dB and density, not at 1e-4 of a state)
-.options reltol=1e-3 trtol=20 vntol=1e-5 abstol=1e-10 chgtol=1e-13
+* Newton tolerances for a run this long: 10 uV and 0.1 nA absolute (the criteria of sharne.codes look at
+* dB and density, not at 1e-5 of a state). The step is held to 10 ns: with 20 ns steps the trapezoidal
+* rule let the comparator's latched state flip late in phase 2 in 2 to 10 of 16 clocks (docs/design-notes.md).
+.options reltol=1e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
 .control
 set num_threads=1
 save v(DOUT) v(READY) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
-tran 100n {stop}
+tran 100n {stop} 0 10n
 if length(time) < 10
   echo "top: transient failed"
   quit 1

@@ -58,7 +58,7 @@ def main():
     except wave.BadData as err:
         print(f"wake_post: {err}", file=sys.stderr)
         return 1
-    print(f"# READY at {t_ready * 1e6:.3f} us; bias errors: " + ", ".join(f"{k} {v * 100:.3f} %" for k, v in errors.items()))
+    print(f"# READY at {t_ready * 1e6:.3f} us (clock {int(t_ready // T)}; edge 32 after PD's release is clock 43); bias errors: " + ", ".join(f"{k} {v * 100:.3f} %" for k, v in errors.items()))
     print(f"cm_error_mv = {cm:.3f}")
     print(f"bias_error_pct = {bias:.3f}")
     print(f"dac_midrail_clocks = {midrail}")

@@ -223,42 +223,42 @@ C {lab_pin.sym} 2380 660 0 0 {name=l134 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 2420 630 0 1 {name=l135 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 660 0 1 {name=l136 sig_type=std_logic lab=VDD}
 T {VCM divider top switch, ~0.4 kOhm on, off in power-down} 2490 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2400 880 0 0 {name=RT1 L=80 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 880 0 0 {name=RT1 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 910 0 1 {name=l137 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 2400 850 0 1 {name=l138 sig_type=std_logic lab=RT}
 C {lab_pin.sym} 2380 880 0 0 {name=l139 sig_type=std_logic lab=VSS}
-T {VCM divider upper half, segment 1 of 4 (~75 kOhm each, ~3 uA)} 2490 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2400 1100 0 0 {name=RT2 L=80 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {VCM divider upper half, segment 1 of 4 (~19 kOhm each, ~12 uA): 37 kOhm Thevenin, so the switched capacitors cannot pump VCM (at 150 kOhm it drifted 0.1 V, wake run)} 2490 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 1100 0 0 {name=RT2 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 1130 0 1 {name=l140 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 2400 1070 0 1 {name=l141 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 2380 1100 0 0 {name=l142 sig_type=std_logic lab=VSS}
-T {VCM divider upper half, segment 2 of 4 (~75 kOhm each, ~3 uA)} 2490 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2400 1320 0 0 {name=RT3 L=80 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {VCM divider upper half, segment 2 of 4 (~19 kOhm each, ~12 uA): 37 kOhm Thevenin, so the switched capacitors cannot pump VCM (at 150 kOhm it drifted 0.1 V, wake run)} 2490 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 1320 0 0 {name=RT3 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 1350 0 1 {name=l143 sig_type=std_logic lab=T3}
 C {lab_pin.sym} 2400 1290 0 1 {name=l144 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 2380 1320 0 0 {name=l145 sig_type=std_logic lab=VSS}
-T {VCM divider upper half, segment 3 of 4 (~75 kOhm each, ~3 uA)} 2490 1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2400 1540 0 0 {name=RT4 L=80 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {VCM divider upper half, segment 3 of 4 (~19 kOhm each, ~12 uA): 37 kOhm Thevenin, so the switched capacitors cannot pump VCM (at 150 kOhm it drifted 0.1 V, wake run)} 2490 1310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 1540 0 0 {name=RT4 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 1570 0 1 {name=l146 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 2400 1510 0 1 {name=l147 sig_type=std_logic lab=T3}
 C {lab_pin.sym} 2380 1540 0 0 {name=l148 sig_type=std_logic lab=VSS}
-T {VCM divider upper half, segment 4 of 4 (~75 kOhm each, ~3 uA)} 2490 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3000 0 0 0 {name=RB1 L=80 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {VCM divider upper half, segment 4 of 4 (~19 kOhm each, ~12 uA): 37 kOhm Thevenin, so the switched capacitors cannot pump VCM (at 150 kOhm it drifted 0.1 V, wake run)} 2490 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 0 0 0 {name=RB1 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 30 0 1 {name=l149 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 3000 -30 0 1 {name=l150 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 2980 0 0 0 {name=l151 sig_type=std_logic lab=VSS}
 T {VCM divider lower half, segment 1 of 4, matched to the upper} 3090 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3000 220 0 0 {name=RB2 L=80 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 220 0 0 {name=RB2 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 250 0 1 {name=l152 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 3000 190 0 1 {name=l153 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 2980 220 0 0 {name=l154 sig_type=std_logic lab=VSS}
 T {VCM divider lower half, segment 2 of 4, matched to the upper} 3090 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3000 440 0 0 {name=RB3 L=80 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 440 0 0 {name=RB3 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 470 0 1 {name=l155 sig_type=std_logic lab=B3}
 C {lab_pin.sym} 3000 410 0 1 {name=l156 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 2980 440 0 0 {name=l157 sig_type=std_logic lab=VSS}
 T {VCM divider lower half, segment 3 of 4, matched to the upper} 3090 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3000 660 0 0 {name=RB4 L=80 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 660 0 0 {name=RB4 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 690 0 1 {name=l158 sig_type=std_logic lab=RB}
 C {lab_pin.sym} 3000 630 0 1 {name=l159 sig_type=std_logic lab=B3}
 C {lab_pin.sym} 2980 660 0 0 {name=l160 sig_type=std_logic lab=VSS}

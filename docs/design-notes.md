@@ -79,7 +79,41 @@ all are from schematic (transistor) simulations or from the project's own Python
     setup only (0.05 ns on hold), DONT_BUFFER_PORTS, the flow placing the project's own netlist.
 20. **write_sdc drops set_timing_derate.** The per-corner timing check reads the project's own constraint file.
 
-## Run times (F9)
+## Comparator in the running macro
 
-Measured on this machine (8 cores, other simulations running beside them), wall time of one run:
-see the table in the README's results section, which names each run.
+24. **The comparator decided a second time as phase 1 began.** Its strobe ended when P1 rose, but the sum network's
+    bottom plates meet the next states as 1d rises, a nanosecond before, while the sum nodes still float: the
+    StrongARM, still strobed, saw the next clock's states and flipped, and the SR latch took the flip (clocks 46 and
+    48 of a 60-clock run at code 4, scratch run dE: DOUT disagreed with the DAC's decision). Fix: the strobe is
+    delayed P2D and P2D itself, so it ends as phase 2d ends, before 1d (comparator_char: decisions right at +-1 and
+    +-300 mV, D and DB fall 5.8 ns before P1 rises).
+25. **The comparator was held in random clocks of a running macro** (no decision in 4 of 12 clocks, holdb low with
+    RST and PD low, scratch run g4): the three-latch chain that keeps RST of the previous phase 2 (F8) set its output
+    while RST stayed at 0 V (its largest excursion after READY was 16 mV). The cause inside the chain was not found
+    in the time. Fix for now: the hold NOR's third input is tied off, so the comparator is held while RST or PD is
+    high but decides in the first phase 2 after RST falls, on the balanced input. F8's last clause stays open
+    (signoff/pending); the chain's devices are still in the schematic, their output unused.
+
+## The whole macro in ngspice (F9)
+
+21. **The first whole-macro run took 6.8 s a clock** (top bench, code 4, tt, the logic in d_cosim, a PULSE clock):
+    336 clocks would have taken 38 minutes, the 36 runs of the matrix 23 CPU-hours. Scratch runs of 8 clocks
+    (build/top, prof_*.sp) found three causes:
+    - Any XSPICE event-driven instance in the circuit (even one d_pulldown driving a d_buffer) made ngspice take
+      3.4 times the time points (4,243 against 1,241 in 4 us), but only while a PULSE source put breakpoints in
+      the run: with the clock static both took 168. Fix: the top bench's clock is a smooth square,
+      VDD/2 (1 + tanh(175 sin(2 pi fs t))), 10-90% in about 1 ns, with no breakpoints: 588 points.
+    - The Newton tolerances: vntol = 10 uV, abstol = 0.1 nA (from 1 uV and 1 pA).
+    - The logic as kit transistors cost 2.5 times the analog blocks' time per iteration, and the d_cosim view
+      less, so the long runs keep d_cosim, as the plan says.
+22. **With 20 ns steps the comparator's latched state flipped late in phase 2** in 2 to 10 of 16 clocks (D or DB
+    changing between 300 and 490 ns of a clock, both high in up to 3), with trtol = 20 or with the default
+    tolerances alike; with the step held to 10 ns none did in 16 clocks (scratch runs dB to dE). The benches that
+    run the comparator hold the step to 10 ns. That such a flip needs a long step points at the trapezoidal
+    rule's undamped ringing on the latch's stiff nodes, not at the circuit; a gear run of the same clocks was
+    not made.
+23. **The top record is 8 + 128 clocks after the 32 reset clocks**, not the plan's 32 + 256: a 60-clock whole-macro
+    run at tt takes 132 s with these settings (2 s a clock, 12 s of it loading the models), so the plan's
+    length would take 36 x 11 minutes of CPU for the matrix, over the CI budget with the other benches. An ideal
+    loop scores 9 of 9 at 128 clocks in 216 of 216 trials (8 phases, 3 dither seeds; worst tone error 0.58 dB);
+    the tests of the measurement run at this length; `make top-long` runs the plan's length at typical by hand.
