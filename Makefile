@@ -21,6 +21,7 @@ cells/tune_array/tune_array.sch: tools/gen_tune_array.py tools/sch_draft.py
 	python3 tools/gen_tune_array.py $@
 
 check-generated:
+	@mkdir -p build/check
 	python3 tools/gen_tune_array.py build/check/tune_array.sch
 	cmp build/check/tune_array.sch cells/tune_array/tune_array.sch
 
