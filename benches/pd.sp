@@ -3,7 +3,8 @@ Sharne pd: power-down current with the clock stopped high and low, IBIAS on and 
 * chip's reference either feeding IBIAS (a PMOS mirror from a separate supply: 10 uA when the pin takes
 * it, the pin pulled toward VDD when it does not) or off. The current is the macro's VDD pin plus its IBIAS
 * pin, averaged over the last 5 us of a 20 us transient (not an operating point: a failed one would leave
-* latches metastable). idd_na is the largest of the four, in nA.
+* latches metastable). The run starts from zero (uic) with PD high, and the clock runs three periods before
+* it stops high or low, so every latch holds a defined level. idd_na is the largest of the four, in nA.
 .include ../cells/sharne.spice
 
 * one case: the reference mirror, the macro and its pin loads; REFON scales the reference's 10 uA sink
@@ -27,8 +28,12 @@ xdut VDDQ 0 VINP VINN CLK PD CODE3 CODE2 CODE1 CODE0 IBQ VCM DOUT READY CODE_ERR
 .ends pdcase
 
 Vref vref 0 {vdd}
-Vhi hi 0 {vdd}
-Vlo lo 0 0
+* clocks that run three periods from 0.5 us, then stop high (hi) or low (lo)
+Vhi hi 0 PWL(0 0 0.5u 0 0.501u {vdd} 0.75u {vdd} 0.751u 0 1u 0 1.001u {vdd} 1.25u {vdd} 1.251u 0 1.5u 0 1.501u {vdd} 1.75u {vdd} 1.751u 0 2u 0 2.001u {vdd})
+Vlo lo 0 PWL(0 0 0.5u 0 0.501u {vdd} 0.75u {vdd} 0.751u 0 1u 0 1.001u {vdd} 1.25u {vdd} 1.251u 0 1.5u 0 1.501u {vdd} 1.75u {vdd} 1.751u 0)
+* the reference's enable: on, or off
+Von on 0 {vdd}
+Voff off 0 0
 * each macro's supply and its IBIAS pin are measured through their own sources
 Vq1 s1 0 {vdd}
 Vq2 s2 0 {vdd}
@@ -38,15 +43,15 @@ Vi1 mo1 ib1 0
 Vi2 mo2 ib2 0
 Vi3 mo3 ib3 0
 Vi4 mo4 ib4 0
-xhion s1 mo1 ib1 hi hi vref pdcase
-xloon s2 mo2 ib2 lo hi vref pdcase
-xhioff s3 mo3 ib3 hi lo vref pdcase
-xlooff s4 mo4 ib4 lo lo vref pdcase
+xhion s1 mo1 ib1 hi on vref pdcase
+xloon s2 mo2 ib2 lo on vref pdcase
+xhioff s3 mo3 ib3 hi off vref pdcase
+xlooff s4 mo4 ib4 lo off vref pdcase
 
 .control
 set num_threads=1
 save i(Vq1) i(Vq2) i(Vq3) i(Vq4) i(Vi1) i(Vi2) i(Vi3) i(Vi4)
-tran 50n 20u
+tran 50n 20u uic
 if length(time) < 10
   echo "pd: transient failed"
   quit 1

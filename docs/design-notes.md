@@ -94,6 +94,14 @@ all are from schematic (transistor) simulations or from the project's own Python
     high but decides in the first phase 2 after RST falls, on the balanced input. F8's last clause stays open
     (signoff/pending); the chain's devices are still in the schematic, their output unused.
 
+26. **Open: the latched StrongARM still flips late in phase 2 in some clocks.** With the strobe ending at 2d, D, DB
+    and DOUT agree with the sign of y in most clocks, but in 3 to 9 of 35 clocks after READY (scratch runs h4, h0,
+    n4 at codes 4 and 0, tt) the latch changes state 5 to 8 ns before P2D falls, with the strobe, hold and input
+    steady at the saved points: outa and outb swap within one 1.4 ns time step (run q4). The flip took the DAC
+    with it, too late for cell 1 to settle. It happened with 5 ns and 10 ns step limits and with the logic's
+    outputs from ideal sources instead of d_cosim (2 flips in 35 clocks), so neither the step nor the event-driven
+    logic alone explains it; the cause was not found in this session, and the top bench's codes_ok shows it.
+
 ## The whole macro in ngspice (F9)
 
 21. **The first whole-macro run took 6.8 s a clock** (top bench, code 4, tt, the logic in d_cosim, a PULSE clock):
