@@ -38,13 +38,13 @@ Cvcm VCM 0 1p
 xdut VDD VSS VINP VINN CLK PD CODE3 CODE2 CODE1 CODE0 IBIAS VCM DOUT READY CODE_ERR sharne
 
 * The logic runs in d_cosim, as in the top bench: as kit transistors it needs gear at reltol 1e-4 to keep its
-* flip-flops right, which did not finish 74 clocks in 26 minutes (docs/design-notes.md). Steps held to 10 ns
-* (the comparator's latch), 10 uV and 0.1 nA absolute tolerances; a smooth clock, no breakpoints.
-.options reltol=1e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
+* flip-flops right, which did not finish 74 clocks in 26 minutes (docs/design-notes.md). The top bench's
+* tolerances (10 uV, 0.1 nA, truncation 20 times the default) and a smooth clock with no breakpoints.
+.options reltol=1e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13 trtol=20
 .control
 set num_threads=1
 save i(Vdd) i(Vib) v(READY)
-tran 100n 31.5u 0 10n
+tran 100n 31.5u
 if length(time) < 10
   echo "active: transient failed"
   quit 1

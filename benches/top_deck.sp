@@ -45,14 +45,14 @@ Cvcm VCM 0 1p
 
 xdut VDD VSS VINP VINN CLK PD CODE3 CODE2 CODE1 CODE0 IBIAS VCM DOUT READY CODE_ERR sharne
 
-* Newton tolerances for a run this long: 10 uV and 0.1 nA absolute (the criteria of sharne.codes look at
-* dB and density, not at 1e-5 of a state). The step is held to 10 ns: with 20 ns steps the trapezoidal
-* rule let the comparator's latched state flip late in phase 2 in 2 to 10 of 16 clocks (docs/design-notes.md).
-.options reltol=1e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
+* Tolerances for a run this long: 10 uV and 0.1 nA absolute, truncation error 20 times the default (the
+* criteria of sharne.codes look at dB and density, not at 1e-5 of a state). Holding the step to 5 or 10 ns
+* did not stop the comparator's late flips (docs/design-notes.md) and cost 2.5 times the CPU.
+.options reltol=1e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13 trtol=20
 .control
 set num_threads=1
 save v(DOUT) v(READY) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
-tran 100n {stop} 0 10n
+tran 100n {stop}
 if length(time) < 10
   echo "top: transient failed"
   quit 1

@@ -120,8 +120,10 @@ all are from schematic (transistor) simulations or from the project's own Python
     run the comparator hold the step to 10 ns. That such a flip needs a long step points at the trapezoidal
     rule's undamped ringing on the latch's stiff nodes, not at the circuit; a gear run of the same clocks was
     not made.
-23. **The top record is 8 + 128 clocks after the 32 reset clocks**, not the plan's 32 + 256: a 60-clock whole-macro
-    run at tt takes 132 s with these settings (2 s a clock, 12 s of it loading the models), so the plan's
-    length would take 36 x 11 minutes of CPU for the matrix, over the CI budget with the other benches. An ideal
+23. **The top record is 8 + 128 clocks after the 32 reset clocks**, not the plan's 32 + 256: nine codes at tt took
+    105 CPU-minutes with the settings the top bench uses (run top_tt9b: 15 minutes on 8 cores, 178 clocks a
+    code), so the plan's length would take about 12 CPU-hours over the matrix, beyond CI's two hours. With the
+    step held to 10 ns a code took about 24 CPU-minutes in a clean-clone CI run, which was stopped for it.
+    A record of 96 clocks made an ideal loop fail the noise criterion once in the tests, so 128 stays. An ideal
     loop scores 9 of 9 at 128 clocks in 216 of 216 trials (8 phases, 3 dither seeds; worst tone error 0.58 dB);
     the tests of the measurement run at this length; `make top-long` runs the plan's length at typical by hand.
