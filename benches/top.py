@@ -3,7 +3,7 @@
 
 Each code is its own transistor-level run (benches/top_deck.sp filled in): IBIAS on from the start,
 PD released 5.1 us in, 32 reset clocks counted by the logic (READY rises), then 8 clocks and a record
-of 128 clocks (the plan's 32 + 256 would take about 12 CPU-hours over the matrix: see docs/design-notes.md;
+of 96 clocks (the plan's 32 + 256 would take about 12 CPU-hours over the matrix: see docs/design-notes.md;
 --settle 32 --record 256 runs the plan's length by hand). The bitstream and both states go to sharne.codes, which judges the plan's four
 criteria against the ideal loop. Prints codes_ok (how many of the nine pass).
 

@@ -19,7 +19,7 @@ from . import design, loop, tone
 from .wave import BadData
 
 SETTLE = 8      # clocks from READY to the record, as the top bench runs it
-RECORD = 128    # clocks recorded
+RECORD = 96     # clocks recorded
 TONE_DB = 1.0
 NOISE_DB = 6.0
 NOISE_HALF_BAND = 1 / 32

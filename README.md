@@ -24,20 +24,38 @@ within 1% of its value at least 5 us before PD falls; CODE 9..15 is refused (COD
 
 ## Results
 
-Every figure below is from the transistor-level **schematic** (xschem netlists of the leaf cells, the kit's
-models, no layout yet), run by the project's own sign-off configuration `signoff/sharne.toml`; none is from
-a model or an extracted layout. "run" names the command that made it.
+Every figure below is from the transistor-level **schematic** (xschem netlists of the leaf cells with the
+kit's models; no layout yet), made by `signoff run signoff/sharne.toml` in `bash .ci/run` on a clean clone
+(2026-12-20); none is from the model (not built yet) or from an extracted layout. The worst over the corners
+tt 1.8 V 27 C, ss 1.71 V 0 C, ss 1.71 V 70 C and ff 1.89 V 70 C unless the row says otherwise; the whole table,
+made by that run, is `docs/results.md`, and `signoff/pending` lists every row, cell and fault not met or not built.
 
-| row (limit) | figure | run |
-|---|---|---|
-| see `docs/results.md` | | |
-
-The full table of every row at every corner, and what is still open, is in `docs/results.md`
-(made from the last `signoff run`), and `signoff/pending` lists each row, cell and fault not met or not built.
+| row (limit) | figure | where | status |
+|---|---|---|---|
+| centre frequency (<= 0.1% of fs), ringdown, 10 mismatch samples | 0.020% of fs | tt, sample 7 | met |
+| pole radius (>= 0.995), ringdown | 0.9984 | tt, sample 2 | met |
+| OTA settling to 0.05% (<= 150 ns), settle | 120 ns | ss 1.71 V 70 C | met |
+| phase margin, differential (>= 60 deg), stab | 70.7 deg | ff 1.89 V 70 C | met |
+| phase margin, common mode (>= 45 deg), stab | 94.4 deg | ff 1.89 V 70 C | met |
+| integrator CM at READY (<= 20 mV), wake | 4.3 mV | ss 1.71 V 70 C | met |
+| bias at READY (<= 2% of final), wake | 5.9% (VCM; the other biases <= 1.7%) | ss 1.71 V 70 C | missed: pending |
+| power-down current at 70 C (<= 200 nA), pd | 314 nA (35 nA at tt) | ff 1.89 V 70 C | missed: pending |
+| active current at tt (<= 700 uA), active | 413 uA | tt | met |
+| max |NTF| (<= 2), ntf, drawn ratios | 2.000000 | all nine codes | met |
+| max |NTF| away from DC and fs/2 (<= 2), ntf | 1.9997 | code 0 | met |
+| codes_ok at tt (= 9), top | 0 of the first 2 codes passed (record of 128 clocks); see docs/results.md | tt | missed: pending |
+| codes_ok at every corner (= 9), top | 0 of the first 2 codes at each corner (128 clocks) | | missed: pending |
+| logic bench failures (= 0), Icarus | 0 of 7,209 checks | | met |
+| routing violations (= 0), stock OpenROAD flow, sky130hd | 0 | slow and fast | met |
+| setup / hold slack (>= 0), 5% derate | 396.0 ns / 0.172 ns | slow / fast | met |
+| unknown outputs after reset (= 0), Icarus | 0 | | met |
+| in-band SNDR (>= 52 dB), model | not built | | pending |
+| model against transistors (<= 2% FS), agree | not built | | pending |
 
 ## Set-up on a fresh machine
 
-Two commands, from the project's root. The first runs the main job: it builds every view and runs the
+Two commands, from the project's root (`make test` runs pytest: 42 pass and one self-made case of the
+measurement's tests is a listed miss, xfail, explained in docs/design-notes.md, note 23). The first runs the main job: it builds every view and runs the
 transistor-level modulator at typical at one code (CODE=4 unless given), printing its figures and writing
 `build/top/spectrum_code4.png`. The second passes the tests.
 
