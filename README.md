@@ -28,7 +28,7 @@ Every figure below is from the transistor-level **schematic** (xschem netlists o
 kit's models; no layout yet), made by `signoff run signoff/sharne.toml` in `bash .ci/run` on a clean clone
 (2026-12-20); none is from the model (not built yet) or from an extracted layout. The worst over the corners
 tt 1.8 V 27 C, ss 1.71 V 0 C, ss 1.71 V 70 C and ff 1.89 V 70 C unless the row says otherwise; the whole table,
-made by that run, is `docs/results.md`, and `signoff/pending` lists every row, cell and fault not met or not built.
+collected from that run, is `docs/results.md`, and `signoff/pending` lists every row, cell and fault not met or not built.
 
 | row (limit) | figure | where | status |
 |---|---|---|---|

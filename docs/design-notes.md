@@ -139,3 +139,14 @@ all are from schematic (transistor) simulations or from the project's own Python
     just over the 6 dB noise margin; that case stays in as a listed miss (xfail). An ideal
     loop scores 9 of 9 at 128 clocks in 216 of 216 trials (8 phases, 3 dither seeds; worst tone error 0.58 dB);
     the tests of the measurement run at this length; `make top-long` runs the plan's length at typical by hand.
+
+## Wall times in CI (F9)
+
+A 64-clock whole-macro run at tt (code 4, the logic in d_cosim) took 185 s at first and 132 s for 60 clocks with
+the settings the benches keep (scratch runs t64 and dE, two or three runs side by side). Wall time of each run in
+`bash .ci/run` on a clean clone (2026-12-20, 8 cores, eight or more simulations side by side): build and tests
+4 minutes; ringdown 4 to 5 minutes a sample (ten at tt; the ss and ff corners not reached when this was written);
+settle 1.6 to 2.0; stab under 0.1; pd 5 to 6.5; wake 4 to 5.7; active 5.4; ntf, logic and reset a few seconds;
+flow 2.9; top 14 to 17.5 minutes a wave of two codes a corner at the 128-clock record. That run was stopped by
+nothing, but it would have taken about 100 minutes in all, so the record went to 96 clocks (note 23); the
+submission's CI time with it is estimated at 75 to 85 minutes, not measured: over the 30 minutes aimed at.
