@@ -40,3 +40,4 @@ ss and ff corners had not run. `signoff run` writes the full table to build/sign
 | reset | tt_1v80_27C | x_outputs = 0 |
 | flow | tt_1v80_27C | hold_slack_ns = 0.172; route_violations = 0; setup_slack_ns = 396.014 |
 | top | tt, ss 0 C, ss 70 C, ff 70 C | codes 0 and 1 fail at every corner: tone -0.8 to -3.1 dB, noise near the notch +12 to +22 dB against the ideal loop (the comparator's late flips) |
+| top (the main job, `make main CODE=4`, record 96 clocks) | tt | code 4 fails: swing 0.301 FS, tone +1.74 dB, density 0.427 in 0.184..0.815, noise near the notch +10.2 dB against the ideal loop; 11 minutes |
