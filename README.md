@@ -33,7 +33,7 @@ collected from that run, is `docs/results.md`, and `signoff/pending` lists every
 | row (limit) | figure | where | status |
 |---|---|---|---|
 | centre frequency (<= 0.1% of fs), ringdown, 10 mismatch samples | 0.020% of fs | tt, sample 7 | met |
-| pole radius (>= 0.995), ringdown | 0.9984 | tt, sample 2 | met |
+| pole radius (>= 0.995), ringdown | 0.9978 (0.9984 at tt over ten samples) | ss 1.71 V 0 C (signoff sim) | met |
 | OTA settling to 0.05% (<= 150 ns), settle | 120 ns | ss 1.71 V 70 C | met |
 | phase margin, differential (>= 60 deg), stab | 70.7 deg | ff 1.89 V 70 C | met |
 | phase margin, common mode (>= 45 deg), stab | 94.4 deg | ff 1.89 V 70 C | met |

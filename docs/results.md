@@ -4,7 +4,7 @@ Collected from the run folders of `bash .ci/run` on a clean clone of this projec
 by hand from what each bench printed; every figure is from the transistor-level schematic (no layout, no model).
 The run was still going when this page was written: the top bench had finished codes 0 and 1 at each corner
 (with the 128-clock record of that commit; the bench now records 96 clocks) and the ring-down at the
-ss and ff corners had not run. `signoff run` writes the full table to build/signoff/sharne/spec/table.md.
+ss and ff corners had not run; those three come from `signoff sim ... ringdown --corner C --samples 0` (last rows). `signoff run` writes the full table to build/signoff/sharne/spec/table.md.
 
 | bench | corner or sample | figures |
 |---|---|---|
@@ -41,3 +41,6 @@ ss and ff corners had not run. `signoff run` writes the full table to build/sign
 | flow | tt_1v80_27C | hold_slack_ns = 0.172; route_violations = 0; setup_slack_ns = 396.014 |
 | top | tt, ss 0 C, ss 70 C, ff 70 C | codes 0 and 1 fail at every corner: tone -0.8 to -3.1 dB, noise near the notch +12 to +22 dB against the ideal loop (the comparator's late flips) |
 | top (the main job, `make main CODE=4`, record 96 clocks) | tt | code 4 fails: swing 0.301 FS, tone +1.74 dB, density 0.427 in 0.184..0.815, noise near the notch +10.2 dB against the ideal loop; 11 minutes |
+| ringdown (signoff sim) | ss_1v71_0C | cf_error_pct_fs = 0.029; pole_radius_min = 0.99777 |
+| ringdown (signoff sim) | ss_1v71_70C | cf_error_pct_fs = 0.0256; pole_radius_min = 0.99792 |
+| ringdown (signoff sim) | ff_1v89_70C | cf_error_pct_fs = 0.00989; pole_radius_min = 0.9984 |
