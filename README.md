@@ -44,7 +44,7 @@ collected from that run, is `docs/results.md`, and `signoff/pending` lists every
 | max |NTF| (<= 2), ntf, drawn ratios | 2.000000 | all nine codes | met |
 | max |NTF| away from DC and fs/2 (<= 2), ntf | 1.9997 | code 0 | met |
 | codes_ok at tt (= 9), top | 0 of the first 2 codes passed (record of 128 clocks); code 4 alone at 96 clocks (`make main`): tone +1.7 dB, noise +10 dB over the ideal loop | tt | missed: pending |
-| codes_ok at every corner (= 9), top | 0 of the first 2 codes at each corner (128 clocks) | | missed: pending |
+| codes_ok at every corner (= 9), top | 0 at ss 1.71 V 70 C (all nine codes, 128-clock record: noise near the notch +11 to +23 dB over the ideal loop); 0 of the first 2 codes at the other corners | | missed: pending |
 | logic bench failures (= 0), Icarus | 0 of 7,209 checks | | met |
 | routing violations (= 0), stock OpenROAD flow, sky130hd | 0 | slow and fast | met |
 | setup / hold slack (>= 0), 5% derate | 396.0 ns / 0.172 ns | slow / fast | met |

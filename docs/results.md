@@ -44,3 +44,4 @@ ss and ff corners had not run; those three come from `signoff sim ... ringdown -
 | ringdown (signoff sim) | ss_1v71_0C | cf_error_pct_fs = 0.029; pole_radius_min = 0.99777 |
 | ringdown (signoff sim) | ss_1v71_70C | cf_error_pct_fs = 0.0256; pole_radius_min = 0.99792 |
 | ringdown (signoff sim) | ff_1v89_70C | cf_error_pct_fs = 0.00989; pole_radius_min = 0.9984 |
+| top (CI run, record 128 clocks) | ss_1v71_70C | codes_ok = 0: every code's noise near the notch is 11 to 23 dB over the ideal loop's; code 8's states reach 0.60 FS |
