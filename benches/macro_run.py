@@ -29,14 +29,7 @@ def main():
     parser.add_argument("name", choices=["wake", "active"])
     parser.add_argument("--corner", choices=sorted(top.CORNERS), default="tt", help="by hand only")
     args = parser.parse_args()
-    if os.environ.get("SIGNOFF_NETLIST"):
-        folder = os.environ["SIGNOFF_DIR"]
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = os.environ["SIGNOFF_VDD"]
-    else:
-        folder = os.path.join(ROOT, "build", args.name, args.corner)
-        os.makedirs(folder, exist_ok=True)
-        vdd, header, netlist = top.own_views(args.corner, folder)
+    folder, vdd, header, netlist = top.run_views(args.name, args.corner)
     ctrl = top.cosim_view(folder)
     template = open(os.path.join(HERE, f"{args.name}.sp")).read()
     deck = os.path.join(folder, f"{args.name}_run.sp")

@@ -107,6 +107,18 @@ def own_views(corner, folder):
     return vdd, header, netlist
 
 
+def run_views(name, corner):
+    """(folder, vdd, header, netlist): the sign-off tool's under a command bench, else this project's own
+    views at the corner given by hand, in build/NAME/CORNER."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return (os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_HEADER"],
+                os.environ["SIGNOFF_NETLIST"])
+    folder = os.path.abspath(os.path.join(ROOT, "build", name, corner))
+    os.makedirs(folder, exist_ok=True)
+    vdd, header, netlist = own_views(corner, folder)
+    return folder, vdd, header, netlist
+
+
 def cosim_view(folder):
     """The logic's d_cosim view, with its .vvp copied into the run folder and named there by a relative path
     (ngspice lower-cases the path it is given), and the kit's cell netlists for its buffers."""
@@ -163,14 +175,7 @@ def main():
     chosen = args.code if args.code else list(design.CODES)
     for code in chosen:
         design.check_code(code)
-    if os.environ.get("SIGNOFF_NETLIST"):
-        folder = os.environ["SIGNOFF_DIR"]
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    else:
-        folder = os.path.abspath(os.path.join(ROOT, "build", "top", args.corner))
-        os.makedirs(folder, exist_ok=True)
-        vdd, header, netlist = own_views(args.corner, folder)
+    folder, vdd, header, netlist = run_views("top", args.corner)
     ctrl = cosim_view(folder)
     with concurrent.futures.ThreadPoolExecutor(max(1, args.jobs)) as pool:
         jobs = {code: pool.submit(simulate, code, folder, vdd, header, netlist, ctrl, args.settle, args.record)
