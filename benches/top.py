@@ -32,6 +32,7 @@ AMPLITUDE = 0.5            # -6 dBFS: VDD/2 differential peak
 SWING = 0.8                # the OTA's linear differential swing, volts
 READ_STATE = 235e-9        # states are held through phase 1
 READ_DOUT = 100e-9         # DOUT[n] is read in phase 1 of clock n + 1
+SAMPLE_U = 0.5             # clock n samples u[n] as its phase 1 ends, in clocks
 CELLS = ("clkgen", "bias", "ota", "comparator", "tune_array", "sc1", "sc2")
 CORNERS = {"tt": ("tt", 1.8, 27), "ss0": ("ss", 1.71, 0), "ss70": ("ss", 1.71, 70), "ff70": ("ff", 1.89, 70)}
 
@@ -85,8 +86,10 @@ def evaluate(code, path, vdd, settle=SETTLE, record=RECORD):
         return None, "DOUT at mid-rail when read", None
     bits = (bits_v > vdd / 2).astype(int)
     f = design.centre(design.a_drawn(code))
-    # the input is A cos(2 pi f fs t); clock n samples it as phase 1d opens, about a quarter period in
-    phase = 2 * np.pi * f * (n0 + 0.25)
+    # the input is A cos(2 pi f fs t); clock n holds the sample that Cin took as phase 1 ended, when CLK
+    # fell half a period in (P1 falls 249 ns in; a fit of the recorded states to the loop's equation is
+    # best at 0.49 to 0.50 of a clock, docs/design-notes.md)
+    phase = 2 * np.pi * f * (n0 + SAMPLE_U)
     verdict = codes.judge(code, bits[settle:], s1, s2, AMPLITUDE, f, phase, settle, SWING / vdd)
     return verdict, "", bits[settle:]
 

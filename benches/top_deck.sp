@@ -8,10 +8,16 @@ Sharne top at CODE {code}: whole macro, -6 dBFS tone at the drawn centre through
 
 Vdd VDD 0 {{vdd}}
 Vss VSS 0 0
-* 2 MHz clock, CLK high is phase 1: a smooth square (10-90% in about 1 ns, no breakpoints: the
+* 2 MHz clock, CLK high is phase 1: a smooth square (10-90% in about 1 ns, no breakpoints of its own: the
 * event-driven logic makes ngspice restart its time step at every source breakpoint), 100 Ohm source
 Bclk clks 0 V={{vdd}}/2*(1+tanh(175*sin(2*pi*2e6*time)))
 Rclk clks CLK 100
+* one breakpoint 3 ns before each rising clock edge (this source drives nothing else): the step is cut
+* there and grows again from a small one through the edge, so no step is tried across the end of the
+* comparator's strobe; a step rejected there let ngspice restart from a precharged comparator, which then
+* decided again (docs/design-notes.md)
+Vbp bp 0 PULSE(0 1 497n 1n 1n 1n 500n)
+Rbp bp 0 1k
 * power-down released in phase 1, 5.1 us in: IBIAS has been on for 5 us (the datasheet's precondition)
 Vpd pds 0 PWL(0 {{vdd}} {pdfall} {{vdd}} {pdfall2} 0)
 Rpd pds PD 100
@@ -45,10 +51,12 @@ Cvcm VCM 0 1p
 
 xdut VDD VSS VINP VINN CLK PD CODE3 CODE2 CODE1 CODE0 IBIAS VCM DOUT READY CODE_ERR sharne
 
-* Tolerances for a run this long: 10 uV and 0.1 nA absolute, truncation error 20 times the default (the
-* criteria of sharne.codes look at dB and density, not at 1e-5 of a state). Holding the step to 5 or 10 ns
-* did not stop the comparator's late flips (docs/design-notes.md) and cost 2.5 times the CPU.
-.options reltol=1e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13 trtol=20
+* Gear's rule, not the trapezoidal: on the StrongARM's regenerating nodes the trapezoidal rule flips the sign
+* of a growing mode from step to step once the step is longer than twice its time constant; it got 19 of 104
+* decisions wrong at inputs up to 58 mV, Gear's rule 0 to 3, all under 7 mV (docs/design-notes.md). At 0.2%
+* relative it takes as many points as the trapezoidal rule at 0.1%. Absolute: 10 uV and 0.1 nA (the criteria
+* of sharne.codes look at dB and density).
+.options method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
 .control
 set num_threads=1
 save v(DOUT) v(READY) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)

@@ -93,14 +93,57 @@ all are from schematic (transistor) simulations or from the project's own Python
     in the time. Fix for now: the hold NOR's third input is tied off, so the comparator is held while RST or PD is
     high but decides in the first phase 2 after RST falls, on the balanced input. F8's last clause stays open
     (signoff/pending); the chain's devices are still in the schematic, their output unused.
+    Tried again with Gear's rule and breakpoints before both clock edges (scratch runs H1 to H4, 2026-12-21): the
+    chain works alone with the clock generator and a clean RST (it holds exactly the first phase 2 after RST
+    falls), but in the running macro it released that clock, held the next, and held 3 random clocks of 37; its
+    latch B changed state while it should hold. It stays tied off.
 
-26. **Open: the latched StrongARM still flips late in phase 2 in some clocks.** With the strobe ending at 2d, D, DB
-    and DOUT agree with the sign of y in most clocks, but in 3 to 9 of 35 clocks after READY (scratch runs h4, h0,
-    n4 at codes 4 and 0, tt) the latch changes state 5 to 8 ns before P2D falls, with the strobe, hold and input
-    steady at the saved points: outa and outb swap within one 1.4 ns time step (run q4). The flip took the DAC
-    with it, too late for cell 1 to settle. It happened with 5 ns and 10 ns step limits and with the logic's
-    outputs from ideal sources instead of d_cosim (2 flips in 35 clocks), so neither the step nor the event-driven
-    logic alone explains it; the cause was not found in this session, and the top bench's codes_ok shows it.
+26. **The latched StrongARM flipped late in phase 2, and some of its decisions went the wrong way: both came from
+    the simulation's time steps, and both were cured in the bench and in the strobe's edge.** Scratch runs of the
+    whole macro at code 4 and code 3, tt, 35 to 104 clocks after READY, saving the comparator's inner nodes
+    (runs g20, B1 to B7, C1 to C4, D3, E1 to E4, 2026-12-21; wrong = D against the sign of SUMP - SUMN just
+    before the strobe):
+    - *Flips.* Every late flip came in a step that followed a long one right before the clock's rising edge
+      (run g20: 20 ns steps, then one of 2.3 ns in which outa and outb swapped, 10 ns before the edge, with the
+      strobe, inputs and phases still). A step tried across the edge saw the strobe end and the StrongARM
+      precharge; when it was rejected, ngspice started the shorter retry from that solution, in which the strobe
+      was still high, and the comparator decided again from a precharged start. Gear's rule alone did not stop
+      it (g20). Fix: a breakpoint 3 ns before each rising clock edge in the top bench, so the step is short when
+      the edge comes: no flip in runs B1, B2 (35 clocks each), D3 and D3b (104 clocks each) with it, 7 in 35 clocks
+      of the same run as B2 without it (B3).
+    - *Wrong decisions.* With the breakpoint, 2 to 4 of 35 decisions still went against inputs of 25 to 50 mV
+      under the trapezoidal rule (B2, B4, B6; damping it with xmu = 0.1 to 0.3 did not cure it, C1, C4), and 3
+      of 104 (up to 53 mV) under Gear's rule (D3): the strobe rose in 0.13 ns, and the simulator took the input
+      pair's integration and the latch's regeneration in one step of 0.2 to 0.7 ns, where the trapezoidal rule
+      flips the sign of a growing mode from step to step and neither rule resolves it. Fix: the strobe's pull-up
+      (M47) is weak on purpose, W 0.42 um and L 1 um, so the strobe rises over 2.2 ns and the tail turns on
+      gradually; the decision still takes 0.76 to 1.34 ns and is right at +-1 and +-300 mV (comparator_char, tt).
+      With Gear's rule at reltol 2e-3, 0 to 3 of 104 decisions went wrong, all at inputs under 7 mV (E1, E2); the
+      trapezoidal rule still got 19 wrong (E3), so the top bench runs Gear's rule. A second breakpoint before
+      the falling edge made no difference to the decisions (E1 against E2).
+    - *Cost.* Gear's rule at reltol 2e-3 took about as many time points as the trapezoidal rule at 1e-3 (9,616
+      against 9,434 in 40 us, C3 against B2); at 1e-3 it took 1.6 times as many.
+    The wake, active and pd benches keep the trapezoidal rule: in them the comparator is held, or its decisions
+    are not what they measure. Note 24's second decision may have had the same cause; its fix stays.
+
+28. **The StrongARM sat balanced for a whole phase 2 in the simulator** (code 3, tt, clock 36 of the record,
+    scratch run E2 and the top run of 2026-12-21): with 0.6 mV at its input, outa and outb settled together at
+    0.70 V, D and DB were both high, so the DAC gave nothing while DOUT gave a bit. Gear's rule damps a growing
+    mode once the step is several times its time constant, so after the strobe's edge the steps grew and held
+    the latch at its balance point; a real latch leaves it in a nanosecond. It happened in 1 to 3 clocks of 104
+    at five of the nine codes, each a loop error of one DAC step (0.08 FS, found by fitting the recorded states
+    to the loop's equation). Fix: a tie-breaker, a weak NMOS (W 0.42 um, L 4 um) from outb to VSS that turns on
+    8 to 10 ns after the strobe (three L 2.5 um inverters from stbb): a balanced latch is tipped to d = -1,
+    while a decided one holds (outb stays above 1.71 V; decisions still right at +-1 mV, decision 0.76 to
+    1.65 ns; comparator_char at tt). It costs about 3.5 uA in clocks with d = +1 (comparator_char: 4.5 uA
+    average against 1.05 uA). For inputs that small, either decision serves the loop; what matters is that
+    D, DB and DOUT agree.
+29. **The top bench compared the circuit with an ideal loop fed a quarter of a clock early.** top.py took the
+    input's phase as sampled when phase 1d opens (0.25 of a clock); Cin holds the sample taken as phase 1
+    ends, when CLK falls (P1 falls 249 ns in). A least-squares fit of the recorded states to the loop's
+    equation left 0.2 mFS rms at 0.49 to 0.50 of a clock and 12 to 35 mFS at 0.25 (top run of 2026-12-21,
+    codes 1, 4, 5, 8). With the wrong phase the ideal reference was a different realisation, and its noise
+    near the notch scattered by several dB. Fix: SAMPLE_U = 0.5 in benches/top.py.
 
 ## Bias
 
@@ -125,10 +168,9 @@ all are from schematic (transistor) simulations or from the project's own Python
       less, so the long runs keep d_cosim, as the plan says.
 22. **With 20 ns steps the comparator's latched state flipped late in phase 2** in 2 to 10 of 16 clocks (D or DB
     changing between 300 and 490 ns of a clock, both high in up to 3), with trtol = 20 or with the default
-    tolerances alike; with the step held to 10 ns none did in 16 clocks (scratch runs dB to dE). The benches that
-    run the comparator hold the step to 10 ns. That such a flip needs a long step points at the trapezoidal
-    rule's undamped ringing on the latch's stiff nodes, not at the circuit; a gear run of the same clocks was
-    not made.
+    tolerances alike; with the step held to 10 ns none did in 16 clocks (scratch runs dB to dE). The step limit
+    did not hold in longer runs, and the guess about the trapezoidal rule's ringing was only part of it: the
+    cause and the fix are in note 26 (a rejected step before the clock edge, and the strobe's edge).
 23. **The top record is 8 + 128 clocks after the 32 reset clocks**, not the plan's 32 + 256: nine codes at tt took
     105 CPU-minutes with the settings the top bench uses (run top_tt9b: 15 minutes on 8 cores, 178 clocks a
     code), so the plan's length would take about 12 CPU-hours over the matrix, beyond CI's two hours. With the
