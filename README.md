@@ -26,7 +26,7 @@ within 1% of its value at least 5 us before PD falls; CODE 9..15 is refused (COD
 
 Every figure below is from the transistor-level **schematic** (xschem netlists of the leaf cells with the
 kit's models; no layout yet), made by `signoff run signoff/sharne.toml` in `bash .ci/run` on a clean clone
-(2026-12-20); none is from the model (not built yet) or from an extracted layout. The worst over the corners
+(2026-12-21, commit df5415d) unless the row names a hand run; none is from the model (not built yet) or from an extracted layout. The worst over the corners
 tt 1.8 V 27 C, ss 1.71 V 0 C, ss 1.71 V 70 C and ff 1.89 V 70 C unless the row says otherwise; the whole table,
 collected from that run, is `docs/results.md`, and `signoff/pending` lists every row, cell and fault not met or not built.
 
@@ -37,14 +37,14 @@ collected from that run, is `docs/results.md`, and `signoff/pending` lists every
 | OTA settling to 0.05% (<= 150 ns), settle | 120 ns | ss 1.71 V 70 C | met |
 | phase margin, differential (>= 60 deg), stab | 70.7 deg | ff 1.89 V 70 C | met |
 | phase margin, common mode (>= 45 deg), stab | 94.4 deg | ff 1.89 V 70 C | met |
-| integrator CM at READY (<= 20 mV), wake | 4.3 mV | ss 1.71 V 70 C | met |
-| bias at READY (<= 2% of final), wake | 5.9% (VCM; the other biases <= 1.7%) | ss 1.71 V 70 C | missed: pending |
-| power-down current at 70 C (<= 200 nA), pd | 314 nA (35 nA at tt) | ff 1.89 V 70 C | missed: pending |
-| active current at tt (<= 700 uA), active | 413 uA | tt | met |
+| integrator CM at READY (<= 20 mV), wake | 4.6 mV | tt | met |
+| bias at READY (<= 2% of final), wake | 7.9% (VCM; 3.2 to 3.8% at the other corners) | ss 1.71 V 70 C | missed: pending |
+| power-down current at 70 C (<= 200 nA), pd | 314.5 nA (35.4 nA at tt) | ff 1.89 V 70 C | missed: pending |
+| active current at tt (<= 700 uA), active | 417.6 uA | tt | met |
 | max |NTF| (<= 2), ntf, drawn ratios | 2.000000 | all nine codes | met |
 | max |NTF| away from DC and fs/2 (<= 2), ntf | 1.9997 | code 0 | met |
-| codes_ok at tt (= 9), top | 0 of the first 2 codes passed (record of 128 clocks); code 4 alone at 96 clocks (`make main`): tone +1.7 dB, noise +10 dB over the ideal loop | tt | missed: pending |
-| codes_ok at every corner (= 9), top | 0 at ss 1.71 V 70 C (all nine codes, 128-clock record: noise near the notch +11 to +23 dB over the ideal loop); 0 of the first 2 codes at the other corners | | missed: pending |
+| codes_ok at tt (= 9), top | 7 (codes 3 and 5: noise near the notch +10.3 and +7.0 dB over the ideal loop); 8 in hand runs at 96 and at the plan's 256 clocks | tt | missed: pending |
+| codes_ok at every corner (= 9), top | 5 (ss 1.71 V 0 C and 70 C); 7 at ff 1.89 V 70 C | ss | missed: pending |
 | logic bench failures (= 0), Icarus | 0 of 7,209 checks | | met |
 | routing violations (= 0), stock OpenROAD flow, sky130hd | 0 | slow and fast | met |
 | setup / hold slack (>= 0), 5% derate | 396.0 ns / 0.172 ns | slow / fast | met |

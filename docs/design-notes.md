@@ -145,6 +145,23 @@ all are from schematic (transistor) simulations or from the project's own Python
     codes 1, 4, 5, 8). With the wrong phase the ideal reference was a different realisation, and its noise
     near the notch scattered by several dB. Fix: SAMPLE_U = 0.5 in benches/top.py.
 
+30. **Open: the loop's noise near the notch is 1.5 to 6.7 dB over the ideal loop's.** The top bench by hand at the
+    plan's 32 + 256 clocks, tt (2026-12-21), codes 0 to 8: +2.3, +1.5, +1.7, +5.6, +6.7, +4.6, +4.0, +4.8 and
+    +3.6 dB, so code 4 misses the 6 dB limit and codes_ok = 8; at the 96-clock record, 8 in a hand run (code 3,
+    +10.9 dB) and 7 in CI (codes 3 and 5). What was checked: the recorded states follow the loop's equation to 0.15 to 0.6 mFS rms, and
+    DOUT agrees with the DAC in every clock (96-clock run); so the loop filter and the DAC do what the model
+    says. What differs is at the quantizer: in 1 to 9 of 104 clocks a code, DOUT differs from the sign of
+    y = -(a v1 + v2) computed from the recorded states, at |y| up to 78 mFS, while the comparator alone decides
+    right at +-1 mV. A scratch run of code 3 with the comparator's nodes saved (F3, 2026-12-21) shows one such
+    clock (42, y = +78 mFS): ngspice took one 12 ns step across CLK's falling edge, in which the phases, the
+    strobe, a right decision (d = +1) and the tie-breaker's delay all happened; a few steps later the
+    tie-breaker tipped the decided latch to d = -1 in one step, as in note 26's rejected steps. So the step
+    across the falling edge (no breakpoint there in the top bench) and the tie-breaker's strength against a
+    latch the simulator has not settled are the next things to try; the sum network itself matched y within
+    0.7 mV rms at code 4 (scratch runs B1 and C3). At 96 clocks the criterion is also noisy: the ideal reference alone
+    moves by 5 to 11 dB when its input phase moves by 0.02 clock (code 3), so codes pass and fail by chance
+    near the limit.
+
 ## Bias
 
 27. **VCM was pumped by the switched capacitors.** Every clock, the top plates and the bottom plates of about 200
@@ -192,3 +209,11 @@ settle 1.6 to 2.0; stab under 0.1; pd 5 to 6.5; wake 4 to 5.7; active 5.4; ntf, 
 flow 2.9; top 14 to 17.5 minutes a wave of two codes a corner at the 128-clock record. That run was stopped by
 nothing, but it would have taken about 100 minutes in all, so the record went to 96 clocks (note 23); the
 submission's CI time with it is estimated at 75 to 85 minutes, not measured: over the 30 minutes aimed at.
+
+The same, in `bash .ci/run` on a clean clone of commit df5415d (2026-12-21, 8 cores; a nice'd scratch run
+shared the machine for its first 40 minutes): 103 minutes in all, within CI's two hours and over the 30
+aimed at; build and tests under a minute; ringdown 6.5 to 7.5 minutes a sample (ten at tt); settle 2.5 to
+2.7; stab under 0.1; pd 6.7 to 9.0; wake 6.2 to 8.9; active 7.9; flow 3.7; ntf, logic and reset seconds; top
+14 to 18 minutes a wave of two codes a corner, 69 to 85 minutes a corner from its start to its last
+wave's end (read from the run folders' file times). The whole `signoff run` took 6,160 s.
+
