@@ -2,7 +2,8 @@
 # relative to the project's root. Outputs in build/ctrl/ (never committed).
 #   make ctrl             gate netlist, transistor view (.spice), co-simulation .vvp
 #   make ctrl-test        Icarus bench (RTL and gates) and reset test
-#   make ctrl-spice       ngspice: wake-up (tt), power-down current (ff 70 C 1.89 V),
+#   make ctrl-spice       ngspice: wake-up (tt; READY/RST at edge 32, HOLD one clock later),
+#                         power-down current and HOLD/RST/READY levels (ff 70 C 1.89 V),
 #                         transistor vs co-simulation view over 64 clocks
 #   make ctrl-flow        stock ORFS flow, slow and fast corners
 CTRL_KIT   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd

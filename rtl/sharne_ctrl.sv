@@ -16,6 +16,14 @@
 //   PD's release must meet the flops' recovery time to CLK (the chip drives PD from
 //   its own clock domain); a release inside that window moves edge 0 by one clock.
 //
+// Comparator hold
+//   HOLD is RST delayed by one clock in a flop that PD sets asynchronously. While PD
+//   is high, with the clock running or stopped, HOLD = 1. RST falls at a rising edge
+//   (edge 32 with BIAS_OK up in time) and HOLD falls at the next rising edge, so
+//   HOLD = 1 through the phase 2 (CLK low) of the clock in which RST fell: the
+//   comparator takes no decision on the balanced input of a loop just out of reset.
+//   HOLD rises only when PD rises, together with RST (READY falls only at PD).
+//
 // Tuning code
 //   CODE[3:0] is sampled on every CLK rising edge, during RST too. Codes 0..8 are
 //   accepted; 9..15 are refused: the register keeps the last valid code and CODE_ERR
@@ -24,7 +32,8 @@
 //   The decode is combinational after the register (a few gates), so T/SAP/SAN settle
 //   within ns of the CLK edge at which the code changes.
 //
-// Size: 39 sky130_fd_sc_hd cells (leakage budget of power-down: <= 40 cells).
+// Size: 39 sky130_fd_sc_hd cells, 16 of them flops (leakage budget of power-down: <= 40
+// cells). The HOLD flop added one cell; abc mapped the other logic into one cell fewer.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -37,6 +46,7 @@ module sharne_ctrl (
     output logic       SAP,       // sign: code 4..8
     output wire        SAN,       // sign: code 0..3
     output wire        RST,       // integrator reset, high until READY
+    output logic       HOLD,      // comparator hold: RST one clock late, set by PD
     output logic       READY,
     output logic       CODE_ERR   // last sampled code was 9..15
 );
@@ -82,6 +92,11 @@ module sharne_ctrl (
     else if (done && bias_s2)  READY <= 1'b1;
 
   assign RST = ~READY;   // READY is cleared by PD, so RST is high during PD
+
+  // ---- comparator hold: RST delayed by one clock, set by PD (one dfstp) ----
+  always_ff @(posedge CLK or negedge pd_n)
+    if (!pd_n) HOLD <= 1'b1;
+    else       HOLD <= RST;
 
   // ---- tuning code: register, hold on a refused code, decode ----
   logic [3:0] code_q;    // last valid code, 0..8

@@ -5,9 +5,9 @@
 `timescale 1ns / 1ps
 module sharne_ctrl_cosim (
     input  wire CLK, PD, CODE3, CODE2, CODE1, CODE0, BIAS_OK,
-    output wire T3, T2, T1, T0, SAP, SAN, RST, READY, CODE_ERR
+    output wire T3, T2, T1, T0, SAP, SAN, RST, HOLD, READY, CODE_ERR
 );
   sharne_ctrl u (.CLK(CLK), .PD(PD), .CODE({CODE3, CODE2, CODE1, CODE0}), .BIAS_OK(BIAS_OK),
-                 .T({T3, T2, T1, T0}), .SAP(SAP), .SAN(SAN), .RST(RST), .READY(READY),
-                 .CODE_ERR(CODE_ERR));
+                 .T({T3, T2, T1, T0}), .SAP(SAP), .SAN(SAN), .RST(RST), .HOLD(HOLD),
+                 .READY(READY), .CODE_ERR(CODE_ERR));
 endmodule

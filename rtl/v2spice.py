@@ -3,7 +3,7 @@
 
 This script GENERATES a file; it is not a netlist itself. Its output is a SPICE
 `.subckt sharne_ctrl CLK PD CODE3 CODE2 CODE1 CODE0 BIAS_OK T3 T2 T1 T0 SAP SAN RST
-READY CODE_ERR VDD VSS` that instantiates sky130_fd_sc_hd cells with the pin order of the
+HOLD READY CODE_ERR VDD VSS` that instantiates sky130_fd_sc_hd cells with the pin order of the
 kit's transistor netlists (libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice);
 VPWR/VPB go to VDD, VGND/VNB to VSS. Bus bits lose their brackets (CODE[3] -> CODE3).
 
@@ -16,7 +16,7 @@ import re
 import sys
 
 PORTS = ["CLK", "PD", "CODE3", "CODE2", "CODE1", "CODE0", "BIAS_OK",
-         "T3", "T2", "T1", "T0", "SAP", "SAN", "RST", "READY", "CODE_ERR"]
+         "T3", "T2", "T1", "T0", "SAP", "SAN", "RST", "HOLD", "READY", "CODE_ERR"]
 LOAD_PF = 0.050          # load each output must drive (analog switch gates and wire)
 SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 
@@ -70,6 +70,17 @@ def main():
         assigns = []
     pins = kit_pins(kit)
     lib_out = liberty_outputs(lib)
+
+    # the module's ports, bus bits expanded, must be PORTS (in any order)
+    hdr = re.search(r"\bmodule\s+sharne_ctrl\s*\((.*?)\);", src, re.S)
+    if not hdr:
+        sys.exit("v2spice: no module sharne_ctrl in " + vpath)
+    have = set()
+    for p in (x.strip() for x in hdr.group(1).split(",")):
+        w = re.search(r"(input|output)\s*(?:wire\s*)?\[(\d+):(\d+)\]\s*" + re.escape(p) + r"\s*;", src)
+        have |= {net_name(f"{p}[{i}]") for i in range(int(w.group(3)), int(w.group(2)) + 1)} if w else {p}
+    if have != set(PORTS):
+        sys.exit(f"v2spice: module ports {sorted(have)} differ from {sorted(PORTS)}")
 
     insts = []   # (cell, name, {pin: net})
     for m in re.finditer(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\((.*?)\);", src, re.S | re.M):

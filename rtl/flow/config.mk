@@ -18,5 +18,5 @@ export HOLD_SLACK_MARGIN = 0.05
 export DONT_BUFFER_PORTS = 1
 export SETUP_SLACK_MARGIN = 0.1
 export NUM_CORES = 2
-# 15 sinks: small, low-leakage clock buffers
+# 16 sinks: small, low-leakage clock buffers
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2

@@ -2,13 +2,15 @@
 //
 // The reference model is written from the specification, not from the RTL: it counts
 // rising edges since PD's release with an integer, keeps the BIAS_OK level sampled at
-// every edge in a history, and decodes codes with a look-up table. Every output is
+// every edge in a history, decodes codes with a look-up table, and takes HOLD after each
+// rising edge as the RST it predicted before that edge (1 while PD is high). Every output is
 // compared (with ===, so X or Z counts as a mismatch) 100 ns after each rising edge,
 // 100 ns after each falling edge, and 5 ns after every PD change (clock running or
 // stopped). Stimulus: directed codes 0..15, random codes (fixed seed), PD pulses in
 // the middle of the count, BIAS_OK early, late, absent and dropping after READY, and
 // the clock stopped high and low with PD high and low.
-// Prints "failures = N" (N = compare events with any mismatch) and "checks = M".
+// Prints "failures = N" (N = compare events with any mismatch), "checks = M" and
+// "hold_falls = K" (the HOLD releases the model predicted and the checks saw).
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -18,14 +20,15 @@ module bench;
   logic       CLK = 1'b0, PD = 1'b1, BIAS_OK = 1'b0;
   logic [3:0] CODE = 4'd4;
   wire  [3:0] T;
-  wire        SAP, SAN, RST, READY, CODE_ERR;
+  wire        SAP, SAN, RST, HOLD, READY, CODE_ERR;
 
-  sharne_ctrl dut (.CLK, .PD, .CODE, .BIAS_OK, .T, .SAP, .SAN, .RST, .READY, .CODE_ERR);
+  sharne_ctrl dut (.CLK, .PD, .CODE, .BIAS_OK, .T, .SAP, .SAN, .RST, .HOLD, .READY, .CODE_ERR);
 
   // ---------------- reference model ----------------
   int   edge_n = -1;            // index of the last rising edge since PD's release
   bit   bias_hist [0:1_000_000];
-  bit   m_ready = 0, m_err = 0;
+  bit   m_ready = 0, m_err = 0, m_hold = 1;
+  int   hold_falls = 0;
   int   m_code = 4;
 
   // |code - 4| thermometer and sign, table form
@@ -39,12 +42,15 @@ module bench;
   endfunction
 
   always @(posedge PD) begin    // asynchronous reset
-    edge_n = -1; m_ready = 0; m_err = 0; m_code = 4;
+    edge_n = -1; m_ready = 0; m_err = 0; m_code = 4; m_hold = 1;
   end
 
   always @(posedge CLK) if (!PD) begin
     edge_n++;
     bias_hist[edge_n] = BIAS_OK;
+    // HOLD takes the RST of before this edge: it falls one edge after RST
+    if (m_hold && m_ready) hold_falls++;
+    m_hold = !m_ready;
     // READY at edge n >= 32 once BIAS_OK sampled at edge n-2 was high
     if (!m_ready && edge_n >= 32 && bias_hist[edge_n - 2]) m_ready = 1;
     if (CODE <= 8) begin m_code = CODE; m_err = 0; end
@@ -57,15 +63,15 @@ module bench;
     logic [5:0] d;
     logic [9:0] got, exp;
     d   = decode(m_code);
-    exp = {d[5:2], d[1], d[0], ~m_ready, m_ready, m_err};
-    got = {T, SAP, SAN, RST, READY, CODE_ERR};
+    exp = {d[5:2], d[1], d[0], ~m_ready, m_hold, m_ready, m_err};
+    got = {T, SAP, SAN, RST, HOLD, READY, CODE_ERR};
     checks++;
     if (got !== exp) begin
       failures++;
       if (failures <= 20)
-        $display("MISMATCH %s t=%0t edge=%0d code_in=%0d: got T=%b SAP=%b SAN=%b RST=%b READY=%b ERR=%b, expected T=%b SAP=%b SAN=%b RST=%b READY=%b ERR=%b",
-                 where, $time, edge_n, CODE, got[9:6], got[5], got[4], got[3], got[2], got[1],
-                 exp[9:6], exp[5], exp[4], exp[3], exp[2], exp[1]);
+        $display("MISMATCH %s t=%0t edge=%0d code_in=%0d: got T=%b SAP=%b SAN=%b RST=%b HOLD=%b READY=%b ERR=%b, expected T=%b SAP=%b SAN=%b RST=%b HOLD=%b READY=%b ERR=%b",
+                 where, $time, edge_n, CODE, got[9:6], got[5], got[4], got[3], got[2], got[1], got[0],
+                 exp[9:6], exp[5], exp[4], exp[3], exp[2], exp[1], exp[0]);
     end
   endtask
 
@@ -157,6 +163,7 @@ module bench;
 
     #1000;
     $display("checks = %0d", checks);
+    $display("hold_falls = %0d", hold_falls);
     $display("failures = %0d", failures);
     $finish;
   end

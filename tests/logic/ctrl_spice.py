@@ -3,10 +3,15 @@
 
   wake     PD release and 40 clocks at 2 MHz with a code sequence that holds every code 0..15;
            every output sampled 100 ns after each rising edge against a reference model.
-           Prints wake_mismatches, ready_edge, rst_fall_edge, clk_to_ready_ns, sim_wall_s.
+           Prints wake_mismatches, ready_edge, rst_fall_edge, hold_fall_edge, clk_to_ready_ns,
+           rst_to_hold_ns (RST's fall to HOLD's, at vdd/2: one clock, 500 ns, when HOLD falls
+           on the next rising edge), hold_in_phase2 (HOLD high 100 ns after the falling edge
+           of the clock in which RST fell: 1), sim_wall_s.
   pd       power-down current with PD high, clock stopped low then high (transient, average
            of the supply current over 4 us in each state, 4 us after the last edge).
-           Prints idd_pd_clk_low_na, idd_pd_clk_high_na, idd_pd_na (the larger).
+           Prints idd_pd_clk_low_na, idd_pd_clk_high_na, idd_pd_na (the larger), and the lowest
+           HOLD and RST and the highest READY from 0.1 us to the end (HOLD and RST must stay
+           high and READY low with PD high, clock running and stopped): fails if one is off.
   compare  the same 64-clock run on the transistor and the co-simulation view: prints each
            view's mismatches against the model, view_mismatches (samples where the two views
            differ), and each view's wall time.
@@ -30,7 +35,7 @@ KIT_CELLS = f"{PDK}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 KIT_LIB = f"{PDK}/sky130A/libs.tech/combined/sky130.lib.spice"
 VIEWS = {"gates": "build/ctrl/sharne_ctrl.spice", "cosim": "cells/sharne_ctrl_cosim.spice"}
 INPUTS = ["CLK", "PD", "CODE3", "CODE2", "CODE1", "CODE0", "BIAS_OK"]
-OUTPUTS = ["T3", "T2", "T1", "T0", "SAP", "SAN", "RST", "READY", "CODE_ERR"]
+OUTPUTS = ["T3", "T2", "T1", "T0", "SAP", "SAN", "RST", "HOLD", "READY", "CODE_ERR"]
 TCLK = 500e-9
 TEDGE = 1e-9             # input edges (before the kit driver cells)
 EDGE0_K = 2              # PD falls at 1.1 us; rising edges at 250 ns + k T; edge 0 is k = 2
@@ -50,11 +55,12 @@ def code_at(k):
 
 def reference(n_edges, bias_rise_k):
     """Expected outputs after each rising edge k (dict of name -> 0/1), from the specification."""
-    exp, ready, code, err, n = [], 0, 4, 0, -1
+    exp, ready, hold, code, err, n = [], 0, 1, 4, 0, -1
     bias_hist = {}
     for k in range(n_edges):
         if k >= EDGE0_K:                      # PD low at this edge
             n += 1
+            hold = 1 - ready                  # HOLD takes the RST of before this edge
             bias_hist[n] = 1 if k >= bias_rise_k else 0
             if not ready and n >= 32 and bias_hist.get(n - 2, 0):
                 ready = 1
@@ -65,7 +71,8 @@ def reference(n_edges, bias_rise_k):
                 err = 1
         d = abs(code - 4)
         o = {f"T{j}": int(d > j) for j in range(4)}
-        o.update(SAP=int(code >= 4), SAN=int(code < 4), RST=1 - ready, READY=ready, CODE_ERR=err)
+        o.update(SAP=int(code >= 4), SAN=int(code < 4), RST=1 - ready, HOLD=hold, READY=ready,
+                 CODE_ERR=err)
         exp.append(o)
     return exp
 
@@ -121,8 +128,14 @@ def deck(args, view, mode, tstop, sources, outdir):
         lines += [f"tran 5n {tstop:.6g} 0 20n",
                   "meas tran q_low integ i(Vdd) from=6u to=10u",
                   "meas tran q_high integ i(Vdd) from=14u to=18u",
+                  f"meas tran hold_min min v(HOLD) from=100n to={tstop:.6g}",
+                  f"meas tran rst_min min v(RST) from=100n to={tstop:.6g}",
+                  f"meas tran ready_max max v(READY) from=100n to={tstop:.6g}",
                   f"echo \"qlow $&q_low\" > {outdir}/pd.txt",
-                  f"echo \"qhigh $&q_high\" >> {outdir}/pd.txt"]
+                  f"echo \"qhigh $&q_high\" >> {outdir}/pd.txt",
+                  f"echo \"hold_min $&hold_min\" >> {outdir}/pd.txt",
+                  f"echo \"rst_min $&rst_min\" >> {outdir}/pd.txt",
+                  f"echo \"ready_max $&ready_max\" >> {outdir}/pd.txt"]
     else:
         lines += [f"tran 5n {tstop:.6g} 0 20n",
                   f"wrdata {outdir}/{view}.dat " + " ".join(f"v({o})" for o in OUTPUTS)]
@@ -210,14 +223,24 @@ def wake(args, view, n_clocks, outdir, report=True):
             print(f"  edge k={k}: got {g} expected {e}")
     rdy = next((k for k, g in enumerate(got) if g["READY"]), None)
     rstf = next((k for k, g in enumerate(got) if not g["RST"]), None)
+    holdf = next((k for k, g in enumerate(got) if not g["HOLD"]), None)
     tr = first_cross(t, rows, col["READY"], vdd / 2, True)
+    t_rst = first_cross(t, rows, col["RST"], vdd / 2, False)
+    t_hold = first_cross(t, rows, col["HOLD"], vdd / 2, False)
     if report:
         print(f"{view}_wake_mismatches = {mism}")
         print(f"{view}_ready_edge = {rdy - EDGE0_K if rdy is not None else -1}")
         print(f"{view}_rst_fall_edge = {rstf - EDGE0_K if rstf is not None else -1}")
+        print(f"{view}_hold_fall_edge = {holdf - EDGE0_K if holdf is not None else -1}")
         if tr is None:
             fail("READY never rose")
+        if t_rst is None or t_hold is None:
+            fail("RST or HOLD never fell")
         print(f"{view}_clk_to_ready_ns = {(tr - (250e-9 + rdy * TCLK)) * 1e9:.3f}")
+        print(f"{view}_rst_to_hold_ns = {(t_hold - t_rst) * 1e9:.3f}")
+        # HOLD 100 ns after the falling edge (phase 2) of the clock in which RST fell
+        i = bisect.bisect_left(t, 500e-9 + rstf * TCLK + 100e-9)
+        print(f"{view}_hold_in_phase2 = {int(rows[i][col['HOLD']] > vdd / 2)}")
         print(f"{view}_sim_wall_s = {wall:.1f}")
     return got, mism, wall
 
@@ -238,14 +261,19 @@ def pd(args, outdir):
     for line in open(os.path.join(outdir, "pd.txt")):
         k, v = line.split()
         vals[k] = float(v)
-    if set(vals) != {"qlow", "qhigh"}:
+    if set(vals) != {"qlow", "qhigh", "hold_min", "rst_min", "ready_max"}:
         fail("pd measures missing")
     # i(Vdd) is the current into the source's + node: the supply delivers -i
     lo, hi = -vals["qlow"] / 4e-6 * 1e9, -vals["qhigh"] / 4e-6 * 1e9
     print(f"idd_pd_clk_low_na = {lo:.3f}")
     print(f"idd_pd_clk_high_na = {hi:.3f}")
     print(f"idd_pd_na = {max(lo, hi):.3f}")
+    print(f"pd_hold_min_v = {vals['hold_min']:.3f}")
+    print(f"pd_rst_min_v = {vals['rst_min']:.3f}")
+    print(f"pd_ready_max_v = {vals['ready_max']:.3f}")
     print(f"pd_sim_wall_s = {wall:.1f}")
+    if min(vals["hold_min"], vals["rst_min"]) < 0.9 * vdd or vals["ready_max"] > 0.1 * vdd:
+        fail("HOLD or RST left the high rail, or READY the low one, with PD high")
 
 
 def main():
