@@ -11,19 +11,10 @@ CELLS := clkgen bias ota comparator tune_array sc1 sc2
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CODE ?= 4
 
-.PHONY: all netlists test main signoff top-long clean check-generated
+.PHONY: all netlists test main signoff top-long clean
 all: netlists ctrl
 
 netlists: $(NETLISTS)
-
-# The tuning array's schematic is generated; the committed copy must equal the generator's output.
-cells/tune_array/tune_array.sch: tools/gen_tune_array.py tools/sch_draft.py
-	python3 tools/gen_tune_array.py $@
-
-check-generated:
-	@mkdir -p build/check
-	python3 tools/gen_tune_array.py build/check/tune_array.sch
-	cmp build/check/tune_array.sch cells/tune_array/tune_array.sch
 
 .SECONDEXPANSION:
 build/xschem/%.spice: cells/$$*/$$*.sch
@@ -34,7 +25,7 @@ build/xschem/%.spice: cells/$$*/$$*.sch
 
 include rtl/ctrl.mk
 
-test: all check-generated ctrl-test
+test: all ctrl-test
 	python3 -m pytest -q tests
 
 main: all

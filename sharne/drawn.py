@@ -1,11 +1,13 @@
 """The drawn ratios, read from a netlist: every cap_mim_m3_1 of the resonator, summed by the nodes it joins.
 
-The names are those of cells/sc1, cells/sc2 and tools/gen_tune_array.py (P side):
-    Cf1  VGP-V1P     Cr1  TOP1P-BR1P   Cx21  TOP1P-BXN    bank group g  TOP1P-BP (g = 0), TOP1P-G<g>P
-    Cin  TOP1P-BIP   Cdac TOP1P-BDP    Cyq   SUMP-BXP     y bank group g  SUMP-BN (g = 0), SUMP-G<g>N
+The node names are those of the schematics cells/tune_array, cells/sc1 and cells/sc2 (P side):
+    Cf1  VGP-V1P     Cr1  TOP1P-BR1P   Cx21  TOP1P-BXN    bank group g    TOP1P-BP (g = 0), TOP1P-G<g>P
+    Cin  TOP1P-BIP   Cdac TOP1P-BDP    Cyq   SUMP-YQP     y bank group g  SUMP-YBP (g = 0), SUMP-YG<g>P
     Cf2  VG2P-V2P    Cr2  TOP2P-BR2P   Cx12  TOP2P-BXP (in sc2)
-A unit's capacitance is taken as W*L: every one is the same 5 x 5 um unit, so the model's edge terms cancel
-in the ratios (a different unit is refused).
+Each unit is its own instance; xschem writes a vectored instance C[23:0] as XC[23] .. XC[0], so a name
+carries its index. A unit's capacitance is taken as W*L: every one is the same 5 x 5 um unit, so the
+model's edge terms cancel in the ratios. A different unit, a multiplier other than 1 (m, MF) and a name
+given twice in one cell are refused: each would make the count of units differ from the drawn one.
 """
 import re
 
@@ -52,8 +54,11 @@ def capacitors(text, cell):
     cells = subcircuits(text)
     if cell not in cells:
         raise BadData(f"no .subckt {cell} in the netlist")
-    total = {}
+    total, names = {}, set()
     for name, nodes, model, params in cells[cell]:
+        if name.lower() in names:
+            raise BadData(f"{cell}.{name}: the instance name is given twice")
+        names.add(name.lower())
         if "cap_mim_m3_1" not in model:
             continue
         try:
@@ -62,6 +67,9 @@ def capacitors(text, cell):
             raise BadData(f"{cell}.{name}: no {err}") from err
         if (w, l) != UNIT:
             raise BadData(f"{cell}.{name}: a {w} x {l} unit, not the array's {UNIT[0]} x {UNIT[1]}")
+        for key in ("m", "mf"):
+            if key in params and _number(params[key]) != 1:
+                raise BadData(f"{cell}.{name}: {key}={params[key]}: each unit must be its own instance")
         total[tuple(nodes[:2])] = total.get(tuple(nodes[:2]), 0.0) + w * l
     return total
 
@@ -77,11 +85,11 @@ def ratios(text):
 
     drawn = {
         "cf1": get(arr, "VGP", "V1P", "Cf1"), "cr1": get(arr, "TOP1P", "BR1P", "Cr1"),
-        "cx21": get(arr, "TOP1P", "BXN", "Cx21"), "cyq": get(arr, "SUMP", "BXP", "Cyq"),
+        "cx21": get(arr, "TOP1P", "BXN", "Cx21"), "cyq": get(arr, "SUMP", "YQP", "Cyq"),
         "cin": get(sc1, "TOP1P", "BIP", "Cin"), "cdac": get(sc1, "TOP1P", "BDP", "Cdac"),
         "cf2": get(sc2, "VG2P", "V2P", "Cf2"), "cr2": get(sc2, "TOP2P", "BR2P", "Cr2"),
         "cx12": get(sc2, "TOP2P", "BXP", "Cx12"),
         "bank": [get(arr, "TOP1P", "BP", "bank group 0")] + [get(arr, "TOP1P", f"G{g}P", f"bank group {g}") for g in range(1, 5)],
-        "ybank": [get(arr, "SUMP", "BN", "y bank group 0")] + [get(arr, "SUMP", f"G{g}N", f"y bank group {g}") for g in range(1, 5)],
+        "ybank": [get(arr, "SUMP", "YBP", "y bank group 0")] + [get(arr, "SUMP", f"YG{g}P", f"y bank group {g}") for g in range(1, 5)],
     }
     return drawn

@@ -6,7 +6,7 @@ import os
 import numpy as np
 import pytest
 
-from sharne import codes, design, drawn, loop, ntf, ringdown, settle, tone, wave
+from sharne import design, drawn, ntf, ringdown, settle, tone, wave
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -143,81 +143,31 @@ def test_ntf_exceeds_two_when_the_y_bank_is_short():
     # a y bank 3% short of the resonator's bank lifts |NTF| above 2 at fs/2 for a > 0 and at DC for a < 0
     assert ntf.gain(ideal_ratios(0.97), 8, [0.5])[0] > 2.001
     assert ntf.gain(ideal_ratios(0.97), 0, [0.0])[0] > 2.001
+    # so does one unit left off its group 4 (7 of 8, the planted fault tests/faults/ybank_short.patch)
+    one_short = ideal_ratios()
+    one_short["ybank"][4] *= 7 / 8
+    assert ntf.gain(one_short, 8, [0.5])[0] > 2.001 and ntf.gain(one_short, 0, [0.0])[0] > 2.001
+    assert ntf.gain(one_short, 4, [0.0, 0.5]) == pytest.approx([2.0, 2.0], rel=1e-12)   # group 4 off at code 4
 
 
 def test_drawn_ratios_from_a_netlist():
     text = open(os.path.join(CASES, "drawn_small.spice")).read()
     ratios = drawn.ratios(text)
     assert ratios["cf1"] == 50.0 and ratios["bank"] == [25.0, 50.0, 25.0, 25.0, 25.0]
+    assert ratios["cyq"] == 25.0 and ratios["ybank"] == [25.0, 50.0, 25.0, 25.0, 25.0]   # the sum network's own nodes
+    assert ratios["cx21"] == 25.0 and ratios["cin"] == 25.0 and ratios["cx12"] == 25.0
     with pytest.raises(wave.BadData):
         drawn.ratios(text.replace("VGP V1P", "VGX V1P"))          # Cf1 missing
     with pytest.raises(wave.BadData):
+        drawn.ratios(text.replace("SUMP YQP", "SUMP BXP"))        # Cyq on cell 1's plate: no Cyq of its own
+    with pytest.raises(wave.BadData):
+        drawn.ratios(text.replace("SUMP YG4P", "SUMP G4N"))       # a y bank group on cell 1's group node
+    with pytest.raises(wave.BadData):
         drawn.ratios(text.replace("W=5 L=5", "W=4 L=5", 1))       # a foreign unit
-
-
-# ---- codes_ok criteria (F3) ----
-S, R = codes.SETTLE, codes.RECORD     # the top bench's record
-
-
-def score(make, phase=0.3, seed=1):
-    passed = 0
-    for code in design.CODES:
-        f = design.centre(design.a_drawn(code))
-        dout, v1, v2 = make(code, f, phase, seed)
-        passed += codes.judge(code, dout[S:], v1, v2, 0.5, f, phase, S, 0.8 / 1.8).ok
-    return passed
-
-
-def ideal_with_dither(code, f, phase, seed):
-    u = loop.tone(S + R, 0.5, f, phase) + 2e-3 * np.random.default_rng(100 + seed).standard_normal(S + R)
-    dout, _, v1, v2 = loop.run(u, design.a_drawn(code), design.K)
-    return dout, v1, v2
-
-
-MISSES_AT_96 = pytest.mark.xfail(strict=False, reason="listed miss: at the 96-clock record one code of the ideal "
-                                  "loop lands 6.x dB over its own noise reference at this phase and dither")
-
-
-@pytest.mark.parametrize("phase", [0.0, math.pi / 2, 2.0, pytest.param(4.0, marks=MISSES_AT_96)])
-def test_ideal_loop_scores_nine(phase):
-    assert score(ideal_with_dither, phase) == 9
-
-
-def test_swapped_dac_sign_scores_below_nine():
-    def swapped(code, f, phase, seed):
-        u, a, k = loop.tone(S + R, 0.5, f, phase), design.a_drawn(code), design.K
-        v1 = v2 = 0.0
-        dout, s1, s2 = [], [], []
-        for i in range(S + R):
-            s1.append(v1)
-            s2.append(v2)
-            d = 1.0 if -(a * v1 + v2) > 0 else -1.0
-            dout.append(int(d > 0))
-            v1, v2 = float(np.clip(k * (u[i] + d) - 2 * a * v1 - v2, -2, 2)), v1
-        return np.array(dout), np.array(s1), np.array(s2)
-    assert score(swapped) < 9
-
-
-def test_flipped_a_scores_below_nine():
-    def flipped(code, f, phase, seed):
-        dout, _, v1, v2 = loop.run(loop.tone(S + R, 0.5, f, phase), -design.a_drawn(code), design.K)
-        return dout, v1, v2
-    assert score(flipped) < 9
-
-
-def test_stuck_comparator_scores_below_nine():
-    for level in (0, 1):
-        def stuck(code, f, phase, seed):
-            dout, _, v1, v2 = loop.run(loop.tone(S + R, 0.5, f, phase), design.a_drawn(code), design.K)
-            return np.full_like(dout, level), v1, v2
-        assert score(stuck) < 9
-
-
-def test_judge_refuses_garbled_input():
-    v = np.zeros(S + R)
     with pytest.raises(wave.BadData):
-        codes.judge(4, np.full(R, 2), v, v, 0.5, 0.25, 0.0, S, 0.44)      # bits other than 0 and 1
+        drawn.ratios(text.replace("MF=1 m=1", "MF=2 m=2", 1))     # two units in one instance
     with pytest.raises(wave.BadData):
-        codes.judge(4, np.zeros(R, int), v[:-1], v, 0.5, 0.25, 0.0, S, 0.44)
-    with pytest.raises(ValueError):
-        codes.judge(9, np.zeros(R, int), v, v, 0.5, 0.25, 0.0, S, 0.44)
+        drawn.ratios(text.replace("XCB1P[0]", "XCB1P[1]"))        # one name given twice
+
+
+# The codes_ok judge, the loop it is tried on and the top bench's record: tests/test_codes.py
