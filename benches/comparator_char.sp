@@ -1,19 +1,20 @@
 * comparator characterisation: decisions at +-1 mV and +-300 mV, decision time, kickback, D/DB/DOUT timing,
-* hold over an RST pulse, power-down with the clock stopped low and high, current.
+* hold over a HOLD pulse, power-down with the clock stopped low and high, current.
 * Corner: edit the three lines marked CORNER (kit section, .temp, vdd) or let a runner replace them.
 * Run from the repository root after netlisting cells/clkgen and cells/comparator to build/xschem/.
 * Bench: the phases come from the clkgen cell (CLK 2 MHz, 1 ns edges, 100 Ohm; each phase line loaded
 * with 0.5 pF of switch gates). Each sum node is a floating node: 3 pF from a driven plate (100 Ohm
 * source), reset to VCM in phase 1 by an lvt NMOS switch, 0.1 pF of wiring; the plate steps by
 * +-vin/2 early in phase 2, so the node is floating when the comparator decides, as in the loop.
-* Clocks (CLK rises at 100 ns + k*500 ns; phase 2 of period k is 350..600 ns + k*500 ns):
-*  k=0     RST high                                   held
-*  k=1     RST fell at 602 ns, vin +300 mV            held (RST of the previous phase 2)
+* Clocks (CLK rises at 100 ns + k*500 ns; phase 2 of period k is 350..600 ns + k*500 ns). HOLD comes
+* from the sequencer as RST one clock later; here it is a source with the sequencer's timing:
+*  k=0     HOLD high                                  held
+*  k=1     RST fell at 600 ns, vin +300 mV            held (HOLD falls only at 1102 ns)
 *  k=2..5  vin +1 mV, -1 mV, +300 mV, -300 mV         decide
-*  k=6     vin +1 mV, RST rises at 3102 ns            held
-*  k=7     vin +300 mV, RST high                      held
-*  k=8     vin +300 mV, RST fell at 4102 ns           held (first phase 2 after RST falls)
-*  k=9,10  vin +1 mV, -1 mV                           decide
+*  k=6     vin +1 mV, HOLD rises at 3102 ns           held
+*  k=7     vin +300 mV, HOLD high                     held
+*  k=8     vin +300 mV, RST fell at 4100 ns           held (first phase 2 after RST falls)
+*  k=9,10  vin +1 mV, -1 mV (HOLD fell at 4602 ns)    decide
 *  k=11    PD rises at 5602 ns, vin +300 mV           held; CLK stops low at 5850 ns
 *  6.5-7.0 us: PD, clock stopped low; 7.0 us: CLK goes high; 7.5-8.0 us: PD, clock stopped high
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -41,9 +42,9 @@ C6 p1db 0 {cl}
 C7 p2d 0 {cl}
 C8 p2db 0 {cl}
 
-* RST and PD from the sequencer: 1 ns edges through 100 Ohm
-VRST rsts 0 PWL(0 {vdd} 602n {vdd} 603n 0 3102n 0 3103n {vdd} 4102n {vdd} 4103n 0)
-RRST rsts rst 100
+* HOLD and PD from the sequencer: 1 ns edges through 100 Ohm
+VHOLD holds 0 PWL(0 {vdd} 1102n {vdd} 1103n 0 3102n 0 3103n {vdd} 4602n {vdd} 4603n 0)
+RHOLD holds hold 100
 VPD pds 0 PWL(0 0 5602n 0 5603n {vdd})
 RPD pds pd 100
 
@@ -77,7 +78,7 @@ VPLN pln 0 PWL(
 + 5121n {vcm} 5358n {vcm} 5359n {vcm+0.0005*g} 5620n {vcm+0.0005*g} 5621n {vcm} 5858n {vcm}
 + 5859n {vcm-0.15*g} 6120n {vcm-0.15*g} 6121n {vcm})
 
-XC vddc vss inp inn p1 p1b p2d p2db rst pd dout d db comparator
+XC vddc vss inp inn p2d hold pd dout d db comparator
 CLD d 0 50f
 CLDB db 0 50f
 CLO dout 0 50f
@@ -85,7 +86,7 @@ CLO dout 0 50f
 .control
 set num_threads=1
 option noinit
-save inp inn d db dout p1 p2d clk rst pd vddc vddc#branch xc.stb xc.outa xc.outb xc.tail xc.holdb
+save inp inn d db dout p1 p2d clk hold pd vddc vddc#branch xc.stb xc.outa xc.outb xc.tail xc.holdb
 tran 20p 8000n 0 100p
 let vd = v(vddc)
 let mid = 0.5*vd[0]

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """top: the whole macro at each of the nine codes, a -6 dBFS tone at the drawn centre through 1 kOhm a side.
 
-Each code is its own transistor-level run (benches/top_deck.sp filled in): IBIAS on from the start,
-PD released 5.1 us in, 32 reset clocks counted by the logic (READY rises), then 8 clocks and a record
-of 96 clocks (the plan's 32 + 256 would take about 12 CPU-hours over the matrix: see docs/design-notes.md;
---settle 32 --record 256 runs the plan's length by hand). The bitstream and both states go to sharne.codes, which judges the plan's four
-criteria against the ideal loop. Prints codes_ok (how many of the nine pass).
+Each code is its own transistor-level run (benches/top_deck.sp filled in): IBIAS on from the start, the
+clock from one clock before PD falls, PD released 5.1 us in, 32 reset clocks counted by the logic (READY
+rises), then 8 clocks and a record of 96 clocks (the record length from the judge's statistics,
+tools/codes_stats.py; --settle 32 --record 256 runs the plan's length by hand). The bitstream and both
+states go to sharne.codes, which judges the plan's five criteria against the ideal loop; every decision of
+the run is checked against the sum nodes before its strobe (sharne.decide), the run's own soundness.
+Prints codes_ok (how many of the nine pass).
 
 Under the sign-off tool (a command bench) it takes $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR.
 By hand (the main job):  python3 benches/top.py --code 4 [--corner tt] [--png build/top/spectrum.png]
@@ -17,81 +19,142 @@ import os
 import shutil
 import subprocess
 import sys
+import threading
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 
 import numpy as np  # noqa: E402
 
-from sharne import codes, design, wave  # noqa: E402
+from sharne import codes, decide, design, record, wave  # noqa: E402
 
-T = 500e-9
-PD_FALL = 5.1e-6
+T, PD_FALL = record.T, record.PD_FALL
 SETTLE, RECORD = codes.SETTLE, codes.RECORD
 AMPLITUDE = 0.5            # -6 dBFS: VDD/2 differential peak
 SWING = 0.8                # the OTA's linear differential swing, volts
-READ_STATE = 235e-9        # states are held through phase 1
-READ_DOUT = 100e-9         # DOUT[n] is read in phase 1 of clock n + 1
-SAMPLE_U = 0.5             # clock n samples u[n] as its phase 1 ends, in clocks
+DECISION_MV = 1.0          # the comparator decides right at +-1 mV (comparator_char): the run's own check
 CELLS = ("clkgen", "bias", "ota", "comparator", "tune_array", "sc1", "sc2")
 CORNERS = {"tt": ("tt", 1.8, 27), "ss0": ("ss", 1.71, 0), "ss70": ("ss", 1.71, 70), "ff70": ("ff", 1.89, 70)}
 
 
-def expected_first_clock():
-    """Clock 0 of the record: PD's release is sampled on the next rising edge (edge 0); RST falls on edge 32."""
-    return int(np.ceil(PD_FALL / T)) + 32
+RECORD_SAVES = ("v(DOUT) v(READY) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.sump) v(xdut.sumn) "
+                "v(xdut.d) v(xdut.db) v(xdut.xcmp.stb)")
+STROBE_GRID = (0.3e-9, 16, 1.2e-9)  # breakpoint spacing, count, and lead before p2dl's earliest rise
 
 
-def deck_text(code, vdd, header, netlist, ctrl, out, settle=SETTLE, record=RECORD):
+def clock_start():
+    """The clock's first rising edge, one clock before PD falls."""
+    return (np.floor(PD_FALL / T) - 1) * T
+
+
+def breakpoints(strobe=None, first_clock=0):
+    """Sources whose corners are breakpoints: 3 and 2 ns before every clock edge and, from clock first_clock
+    on, a 0.3 ns grid over 4.8 ns from 1.2 ns before p2dl's earliest rise (strobe, seconds into the clock):
+    the strobe rises within a nanosecond of it, and the simulated edge moves by some tenths of a ns."""
+    start = clock_start()
+    lines = [f"Vbpe bpe 0 PULSE(0 1 {start - 3e-9:.6e} 1n 1n 249n 500n)", "Rbpe bpe 0 1k"]
+    if strobe is not None:
+        step, count, lead = STROBE_GRID
+        for i in range(count // 4):          # four corners a PULSE period: TD, +TR, +TR+PW, +TR+PW+TF
+            td = first_clock * T + strobe - lead + 4 * i * step
+            lines += [f"Vbps{i} bps{i} 0 PULSE(0 1 {td:.6e} {step:.3e} {step:.3e} {step:.3e} 500n)",
+                      f"Rbps{i} bps{i} 0 1k"]
+    return "\n".join(lines)
+
+
+def deck_text(code, vdd, header, netlist, ctrl, stop, saves, write, strobe=None):
     bits = [(code >> i) & 1 for i in range(4)]
     f = design.centre(design.a_drawn(code))
-    n0 = expected_first_clock()
-    stop = (n0 + settle + record + 1) * T
     template = open(os.path.join(ROOT, "benches", "top_deck.sp")).read()
     return template.format(code=code, header=header, netlist=netlist, root=os.path.abspath(ROOT), ctrl=ctrl,
                            c3=bits[3] * vdd, c2=bits[2] * vdd, c1=bits[1] * vdd, c0=bits[0] * vdd,
-                           fin=f / T, side=AMPLITUDE * vdd / 2, stop=f"{stop:.4e}", out=out, pdfall=PD_FALL, pdfall2=PD_FALL + 1e-9)
+                           fin=f / T, side=AMPLITUDE * vdd / 2, stop=f"{stop:.4e}", saves=saves, write=write,
+                           breakpoints=breakpoints(strobe, record.expected_first_clock()),
+                           clkstart=f"{clock_start():.4e}", pdfall=PD_FALL, pdfall2=PD_FALL + 1e-9)
 
 
-def simulate(code, folder, vdd, header, netlist, ctrl, settle, record, minutes=40):
-    deck = os.path.join(folder, f"top_code{code}.sp")
-    out = os.path.join(folder, f"top_code{code}.txt")
-    with open(deck, "w") as handle:
-        handle.write(deck_text(code, vdd, header, netlist, ctrl, out, settle, record))
-    log = os.path.join(folder, f"top_code{code}.log")
+def ngspice(deck_path, text, minutes):
+    """Runs one deck in its folder; returns the CPU seconds ngspice took. A run longer than `minutes` is
+    killed and counts as failed."""
+    with open(deck_path, "w") as handle:
+        handle.write(text)
+    log = deck_path[:-3] + ".log"
     with open(log, "w") as handle:
-        run = subprocess.run(["ngspice", "-b", deck], stdout=handle, stderr=subprocess.STDOUT, cwd=folder,
-                             timeout=minutes * 60)
-    if run.returncode != 0:
-        raise RuntimeError(f"code {code}: ngspice exited {run.returncode}; see {log}")
-    return out
+        proc = subprocess.Popen(["ngspice", "-b", deck_path], stdout=handle, stderr=subprocess.STDOUT,
+                                cwd=os.path.dirname(deck_path))
+        timer = threading.Timer(minutes * 60, proc.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+        proc.returncode = code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise RuntimeError(f"ngspice exited {code}{' (killed after ' + str(minutes) + ' minutes)' if code < 0 else ''}; see {log}")
+    return usage.ru_utime + usage.ru_stime
 
 
-def evaluate(code, path, vdd, settle=SETTLE, record=RECORD):
-    """Returns (verdict or None, message, bitstream)."""
-    time, (dout, ready, v1, v2) = wave.read_wrdata(path, 4)
-    above = np.nonzero(ready > vdd / 2)[0]
-    if above.size == 0:
-        return None, "READY never rose", None
-    n0 = int(np.floor(time[above[0]] / T))
-    if n0 != expected_first_clock():
-        return None, f"READY rose in clock {n0}, not {expected_first_clock()}", None
-    clocks = np.arange(settle + record)
-    if (n0 + clocks[-1] + 1) * T + READ_DOUT > time[-1]:
-        raise wave.BadData(f"code {code}: the record ends at {time[-1]:.4g} s, before the last clock")
-    s1 = wave.sample(time, v1, (n0 + clocks) * T + READ_STATE) / vdd
-    s2 = wave.sample(time, v2, (n0 + clocks) * T + READ_STATE) / vdd
-    bits_v = wave.sample(time, dout, (n0 + clocks + 1) * T + READ_DOUT)
-    if np.any((bits_v > 0.2 * vdd) & (bits_v < 0.8 * vdd)):
-        return None, "DOUT at mid-rail when read", None
-    bits = (bits_v > vdd / 2).astype(int)
-    f = design.centre(design.a_drawn(code))
-    # the input is A cos(2 pi f fs t); clock n holds the sample that Cin took as phase 1 ended, when CLK
-    # fell half a period in (P1 falls 249 ns in; a fit of the recorded states to the loop's equation is
-    # best at 0.49 to 0.50 of a clock, docs/design-notes.md)
-    phase = 2 * np.pi * f * (n0 + SAMPLE_U)
-    verdict = codes.judge(code, bits[settle:], s1, s2, AMPLITUDE, f, phase, settle, SWING / vdd)
-    return verdict, "", bits[settle:]
+def strobe_time(folder, vdd, header, netlist, ctrl, minutes=10):
+    """When the strobe's delayed phase p2dl starts to rise (crosses 20% of VDD; the strobe's NAND switches
+    soon after), in seconds into the clock, the earliest of three clocks of the macro (held in reset) at this
+    corner with the same options as the record."""
+    out = os.path.join(folder, "top_timing.txt")
+    stop = clock_start() + 4 * T
+    text = deck_text(4, vdd, header, netlist, ctrl, stop, "v(CLK) v(xdut.xcmp.p2dl)",
+                     f"wrdata {out} v(xdut.xcmp.p2dl)")
+    cpu = ngspice(os.path.join(folder, "top_timing.sp"), text, minutes)
+    time, (p2dl,) = wave.read_wrdata(out, 1)
+    rises = decide.edges(time, p2dl, 0.2 * vdd, rising=True)
+    rises = rises[rises > clock_start() + T]
+    if rises.size < 2:
+        raise wave.BadData(f"{out}: the strobe's delayed phase rose {rises.size} times in three clocks")
+    into = rises - np.floor(rises / T) * T
+    if not (T / 2 < into.min() and into.max() < T / 2 + 50e-9 and np.ptp(into) < 2e-9):
+        raise wave.BadData(f"{out}: p2dl rises at {into * 1e9} ns into the clock, not once shortly after CLK falls")
+    return float(into.min()), cpu
+
+
+def simulate(code, folder, vdd, header, netlist, ctrl, settle, length, strobe, minutes=40):
+    """Runs one code; returns the paths of its record and of its decision data, and its CPU seconds."""
+    out = os.path.join(folder, f"top_code{code}.txt")
+    dec = os.path.join(folder, f"top_code{code}_decisions.txt")
+    write = ("let v1 = v(xdut.v1p) - v(xdut.v1n)\nlet v2 = v(xdut.v2p) - v(xdut.v2n)\n"
+             "let vsum = v(xdut.sump) - v(xdut.sumn)\n"
+             f"wrdata {out} v(DOUT) v(READY) v1 v2\nwrdata {dec} vsum v(xdut.d) v(xdut.db) v(xdut.xcmp.stb)")
+    stop = (record.expected_first_clock() + settle + length + 1) * T
+    try:
+        cpu = ngspice(os.path.join(folder, f"top_code{code}.sp"),
+                      deck_text(code, vdd, header, netlist, ctrl, stop, RECORD_SAVES, write, strobe), minutes)
+    except RuntimeError as err:
+        raise RuntimeError(f"code {code}: {err}") from err
+    return out, dec, cpu
+
+
+def soundness(path, vdd, n0, clocks):
+    """The run's own check over the clocks judged: every decision against the sum nodes before its strobe."""
+    time, (vsum, d, db, stb) = wave.read_wrdata(path, 4)
+    return decide.check(time, vsum, d, db, stb, vdd, DECISION_MV * 1e-3, start=n0 * T, stop=(n0 + clocks) * T)
+
+
+def evaluate(code, paths, vdd, settle=SETTLE, length=RECORD):
+    """Returns (verdict or None, message, bitstream, decisions). Raises wave.BadData for a garbled record."""
+    out, dec = paths
+    try:
+        rec = record.read(out, code, vdd, settle, length)
+    except record.Failed as err:
+        return None, str(err), None, None
+    decisions = soundness(dec, vdd, rec.n0, settle + length)
+    verdict = record.judge(rec, AMPLITUDE, SWING / vdd)
+    clock = np.floor(decisions.times / T).astype(int) - rec.n0
+    if np.any(clock == 0):
+        verdict.failed["hold"] = "the comparator decided in the first clock after reset, which it must hold"
+    if not np.array_equal(np.bincount(clock, minlength=settle + length)[1:], np.ones(settle + length - 1, int)):
+        verdict.failed["strobe"] = "the comparator did not strobe exactly once in every clock after the first"
+    if not decisions.sound:
+        verdict.failed["run"] = (f"the run is unsound: {len(decisions.wrong)} decisions against the sum nodes "
+                                 f"above {DECISION_MV:g} mV and {len(decisions.unsettled)} unsettled of "
+                                 f"{decisions.strobes}")
+    return verdict, "", rec.dout, decisions
 
 
 def own_views(corner, folder):
@@ -180,13 +243,22 @@ def main():
         design.check_code(code)
     folder, vdd, header, netlist = run_views("top", args.corner)
     ctrl = cosim_view(folder)
+    try:
+        strobe, cpu = strobe_time(folder, vdd, header, netlist, ctrl)
+    except (RuntimeError, subprocess.TimeoutExpired, wave.BadData) as err:
+        print(f"top: the strobe's timing: {err}", file=sys.stderr)
+        return 1
+    print(f"# p2dl starts to rise {strobe * 1e9:.2f} ns into the clock: the decision's breakpoints from "
+          f"{(strobe - STROBE_GRID[2]) * 1e9:.2f} ns (that run: {cpu:.0f} s of CPU)", flush=True)
     with concurrent.futures.ThreadPoolExecutor(max(1, args.jobs)) as pool:
-        jobs = {code: pool.submit(simulate, code, folder, vdd, header, netlist, ctrl, args.settle, args.record)
-                for code in chosen}
-    passed, failed_runs, last_bits = 0, [], None
+        jobs = {code: pool.submit(simulate, code, folder, vdd, header, netlist, ctrl, args.settle, args.record,
+                                  strobe) for code in chosen}
+    passed, failed_runs, last_bits, total_cpu = 0, [], None, cpu
     for code in chosen:
         try:
-            verdict, message, bits = evaluate(code, jobs[code].result(), vdd, args.settle, args.record)
+            out, dec, cpu = jobs[code].result()
+            total_cpu += cpu
+            verdict, message, bits, decisions = evaluate(code, (out, dec), vdd, args.settle, args.record)
         except (RuntimeError, subprocess.TimeoutExpired, wave.BadData) as err:
             print(f"top: {err}", file=sys.stderr)
             failed_runs.append(code)
@@ -195,10 +267,16 @@ def main():
             print(f"# code {code}: fails: {message}")
             continue
         passed += verdict.ok
+        fit = verdict.fit
         print(f"# code {code}: {'ok' if verdict.ok else 'fails'}: swing {verdict.swing:.3f} FS, tone {verdict.tone_db:+.2f} dB, "
               f"density {verdict.density:.4f} in {verdict.window[0]:.4f}..{verdict.window[1]:.4f}, "
-              f"noise {verdict.noise_db:+.1f} dB{'; ' + '; '.join(verdict.reasons) if verdict.reasons else ''}")
+              f"noise {verdict.noise_db:+.1f} dB; loop k {fit.get('k_in', float('nan')):.4f} / {fit.get('k_dac', float('nan')):.4f} of k, "
+              f"r {fit.get('radius', float('nan')):.5f}, centre {fit.get('centre_error', float('nan')):+.5f} fs; "
+              f"decisions {decisions.strobes - len(decisions.wrong) - len(decisions.unsettled)} of {decisions.strobes} "
+              f"right above {DECISION_MV:g} mV; {cpu:.0f} s of CPU"
+              f"{'; ' + '; '.join(verdict.reasons) if verdict.reasons else ''}")
         last_bits = bits
+    print(f"# ngspice took {total_cpu / 60:.1f} minutes of CPU in all")
     if failed_runs:
         print(f"top: no result for codes {failed_runs}", file=sys.stderr)
         return 1

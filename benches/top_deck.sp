@@ -8,16 +8,11 @@ Sharne top at CODE {code}: whole macro, -6 dBFS tone at the drawn centre through
 
 Vdd VDD 0 {{vdd}}
 Vss VSS 0 0
-* 2 MHz clock, CLK high is phase 1: a smooth square (10-90% in about 1 ns, no breakpoints of its own: the
-* event-driven logic makes ngspice restart its time step at every source breakpoint), 100 Ohm source
-Bclk clks 0 V={{vdd}}/2*(1+tanh(175*sin(2*pi*2e6*time)))
+* 2 MHz clock, CLK high is phase 1, 1 ns edges through 100 Ohm. It starts one clock before PD falls: a chip
+* may stop the clock in power-down, and a static clock costs no time steps. Its edges are breakpoints, so
+* every clock edge is taken from a short step.
+Vclk clks 0 PULSE(0 {{vdd}} {clkstart} 1n 1n 249n 500n)
 Rclk clks CLK 100
-* one breakpoint 3 ns before each rising clock edge (this source drives nothing else): the step is cut
-* there and grows again from a small one through the edge, so no step is tried across the end of the
-* comparator's strobe; a step rejected there let ngspice restart from a precharged comparator, which then
-* decided again (docs/design-notes.md)
-Vbp bp 0 PULSE(0 1 497n 1n 1n 1n 500n)
-Rbp bp 0 1k
 * power-down released in phase 1, 5.1 us in: IBIAS has been on for 5 us (the datasheet's precondition)
 Vpd pds 0 PWL(0 {{vdd}} {pdfall} {{vdd}} {pdfall2} 0)
 Rpd pds PD 100
@@ -51,23 +46,28 @@ Cvcm VCM 0 1p
 
 xdut VDD VSS VINP VINN CLK PD CODE3 CODE2 CODE1 CODE0 IBIAS VCM DOUT READY CODE_ERR sharne
 
-* Gear's rule, not the trapezoidal: on the StrongARM's regenerating nodes the trapezoidal rule flips the sign
-* of a growing mode from step to step once the step is longer than twice its time constant; it got 19 of 104
-* decisions wrong at inputs up to 58 mV, Gear's rule 0 to 3, all under 7 mV (docs/design-notes.md). At 0.2%
-* relative it takes as many points as the trapezoidal rule at 0.1%. Absolute: 10 uV and 0.1 nA (the criteria
-* of sharne.codes look at dB and density).
-.options method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
+* Step control (docs/design-notes.md, the whole macro in ngspice). Sources that drive nothing, each a
+* resistor to ground, whose corners are breakpoints: 3 and 2 ns before every clock edge, so no step is
+* tried across an edge from a long one (a long step then a short one at the edge swapped a decided latch),
+* and a 0.3 ns grid over the comparator's decision in every clock of the record, from the strobe's time at
+* this corner (benches/top.py measures it first): the StrongARM regenerates with a time constant near
+* 0.1 ns, and a step several of them long flips the growing mode's sign.
+{breakpoints}
+* Tolerances: chgtol 1e-14 C (ngspice's own; at 1e-13 the truncation-error control was blind to the latch's
+* few-fF nodes), trtol 7 (ngspice's own, which its XSPICE devices would lower to 1 for the whole circuit),
+* reltol 2e-3, Gear's rule, KLU. The run proves itself: every decision against the sum nodes
+* (sharne.decide) and DOUT's crossings (sharne.record).
+.options method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-14 klu
 .control
 set num_threads=1
-save v(DOUT) v(READY) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+set xtrtol=7
+save {saves}
 tran 100n {stop}
 if length(time) < 10
   echo "top: transient failed"
   quit 1
 end
-let v1 = v(xdut.v1p) - v(xdut.v1n)
-let v2 = v(xdut.v2p) - v(xdut.v2n)
-wrdata {out} v(DOUT) v(READY) v1 v2
+{write}
 quit 0
 .endc
 .end

@@ -96,3 +96,69 @@ def test_settle_post_known_answer(tmp_path):
     write(path, time, [v1, np.zeros_like(time)])            # no phase 2 in the record
     with pytest.raises(wave.BadData):
         post.measure(path, vdd)
+
+
+# ---- the top bench: its record and its decisions together (benches/top.py, evaluate) ----
+def write_decisions(path, bits, n0, clocks_after=1, wrong=None, extra_strobe=None):
+    """The top bench's decision file: time, SUMP - SUMN, D, DB, stb (volts), on a 0.5 ns grid.
+
+    The comparator is held in clock 0 (no strobe) and strobes from 272 ns into every later clock to 3.5 ns
+    after the next rising edge; D, DB follow that clock's bit 1 ns after the strobe, and the sum nodes carry
+    +-10 mV of the same sign (wrong: a clock whose input has the other sign; extra_strobe: a clock given a
+    strobe, clock 0 included).
+    """
+    clocks = bits.size
+    time = np.arange(n0 * T - 5e-9, (n0 + clocks + clocks_after) * T, 0.5e-9)
+    clock = np.floor(time / T).astype(int) - n0
+    into = time - (clock + n0) * T
+    vsum = np.zeros_like(time)
+    d, db, stb = (np.zeros_like(time) for _ in range(3))
+    strobing = set(range(1, clocks + clocks_after)) | ({extra_strobe} if extra_strobe is not None else set())
+    for n in sorted(strobing):
+        bit = bits[min(n, clocks - 1)]
+        inside = (clock == n) & (into >= 255e-9)
+        sign = 1.0 if bit else -1.0
+        vsum[inside] = (-sign if n == wrong else sign) * 10e-3
+        on = ((clock == n) & (into >= 272e-9)) | ((clock == n + 1) & (into < 3.5e-9))
+        stb[on] = 1.8
+        late = on & ~((clock == n) & (into < 273e-9))
+        d[late], db[late] = (1.8, 0.0) if bit else (0.0, 1.8)
+    write(path, time, [vsum, d, db, stb])
+
+
+def test_top_evaluate_known_run(tmp_path):
+    """A synthetic run of the ideal loop, its input at the phase the bench gives: evaluate passes it, and
+    fails it for a wrong decision, for a strobe in the held clock, and for a record read a quarter clock off."""
+    import test_codes
+    from sharne import codes, record
+    top = load("top")
+    code, vdd = 2, 1.8
+    n0, settle, length = record.expected_first_clock(), codes.SETTLE, codes.RECORD
+    bits, v1, v2 = test_codes.top_run(code)
+    out, dec = tmp_path / "top.txt", tmp_path / "dec.txt"
+    test_codes.write_top(out, bits, v1, v2)
+    write_decisions(dec, bits, n0)
+    verdict, message, dout, decisions = top.evaluate(code, (out, dec), vdd, settle, length)
+    assert verdict.ok, verdict.reasons
+    assert np.array_equal(dout, bits[settle:]) and decisions.strobes == settle + length - 1
+    write_decisions(dec, bits, n0, wrong=40)
+    verdict = top.evaluate(code, (out, dec), vdd, settle, length)[0]
+    assert not verdict.ok and "run" in verdict.failed
+    write_decisions(dec, bits, n0, extra_strobe=0)
+    verdict = top.evaluate(code, (out, dec), vdd, settle, length)[0]
+    assert not verdict.ok and "hold" in verdict.failed
+    bits_late, v1_late, v2_late = test_codes.top_run(code, sample_u=record.SAMPLE_U + 0.25)
+    test_codes.write_top(out, bits_late, v1_late, v2_late)
+    write_decisions(dec, bits_late, n0)
+    assert not top.evaluate(code, (out, dec), vdd, settle, length)[0].ok
+
+
+def test_top_evaluate_refuses_a_missing_decision_file(tmp_path):
+    import test_codes
+    from sharne import codes, record
+    top = load("top")
+    bits, v1, v2 = test_codes.top_run(2)
+    out = tmp_path / "top.txt"
+    test_codes.write_top(out, bits, v1, v2)
+    with pytest.raises(wave.BadData):
+        top.evaluate(2, (out, tmp_path / "absent.txt"), 1.8, codes.SETTLE, codes.RECORD)
