@@ -26,7 +26,7 @@ Cx21 outside the matched array
 ------------------------------
 The pole radius squared is (Cx21/Cf1)(Cx12/Cf2) less leakage, and Cf1 was to be drawn and extracted while Cx21
 stayed in sc1 as a schematic. Fixed: Cx21 is in the tuning array, 24 of the same 5 x 5 um units as Cf1
-(tools/gen_tune_array.py); the common-centroid drawing of the array, with the same plate routing for Cx21 and
+(cells/tune_array, vectored instance CX21P[23:0] and its N twin); the common-centroid drawing of the array, with the same plate routing for Cx21 and
 Cf1, is still to be made (signoff/pending: tune_array-layout).
 
 Power-down current measured with IBIAS in one state only

@@ -28,6 +28,19 @@ all are from schematic (transistor) simulations or from the project's own Python
    resonator's a, |NTF| at DC is 2(1 + a)/(1 + a_y) and at fs/2 2(1 - a)/(1 - a_y): any difference lifts
    one of them above 2. So the sum network takes n units of v1 against Cq = 2 Cf1 = 48 units of v2, the
    same unit and count as the bank's 2|a| Cf1, and the ntf bench reads both from the netlist.
+31. **The comparator's sum network shared cell 1's bottom plates and switches** (note 1's saving): Cyq
+   sat on Cx21's node, the y bank on the 2|a| bank's groups and bus. While the comparator decides, the sum
+   nodes hung through those gates on nodes carrying cell 1's transfer current and the DAC's edge (a design
+   review put it at about 10 mV against the decision). The gates' figures were also wrong: a W 4 um lvt gate
+   is 1.7 kOhm at the worst input (ss, 0 C, 1.71 V, near 0.95 V), not 0.3 kOhm, so the shared nodes (3.8 to
+   4.1 pF) settled with tau near 7 ns. The array alone with ideal virtual grounds (code 8, scratch run) had
+   y still 23% from its final value 14 ns after P2D, where the strobe comes at ss 0 C (1.7% at tt).
+   Fix: the sum network has its own bottom plates and switches (YQP, YG1P..YG4P, YBP, YSP and the N side's),
+   sized for its own load: W 12 phase gates (0.55 kOhm into Cyq's 2.56 pF), static group gates of 1 um a
+   unit and sign gates of W 16; the same run leaves 5e-6 of y at 14 ns (tau 1.0 ns). Cell 1's switches are
+   unchanged. Cost: 56 MOSFETs (132 in the array), up to 0.09 pF more gate on P1DB and P2DB, and a ring-down
+   at tt of 6.0 minutes against 4.5 (ngspice alone, 10% more time points); cf error and pole radius are
+   unchanged (0.0101% and 0.99866 against 0.0107% and 0.99850, nominal sample).
 
 ## Measurements
 
@@ -87,7 +100,7 @@ all are from schematic (transistor) simulations or from the project's own Python
     48 of a 60-clock run at code 4, scratch run dE: DOUT disagreed with the DAC's decision). Fix: the strobe is
     delayed P2D and P2D itself, so it ends as phase 2d ends, before 1d (comparator_char: decisions right at +-1 and
     +-300 mV, D and DB fall 5.8 ns before P1 rises).
-25. **The comparator was held in random clocks of a running macro** (no decision in 4 of 12 clocks, holdb low with
+25. **The comparator was held in random clocks of a running macro** (the chain is gone: note 32) (no decision in 4 of 12 clocks, holdb low with
     RST and PD low, scratch run g4): the three-latch chain that keeps RST of the previous phase 2 (F8) set its output
     while RST stayed at 0 V (its largest excursion after READY was 16 mV). The cause inside the chain was not found
     in the time. Fix for now: the hold NOR's third input is tied off, so the comparator is held while RST or PD is
@@ -124,9 +137,10 @@ all are from schematic (transistor) simulations or from the project's own Python
     - *Cost.* Gear's rule at reltol 2e-3 took about as many time points as the trapezoidal rule at 1e-3 (9,616
       against 9,434 in 40 us, C3 against B2); at 1e-3 it took 1.6 times as many.
     The wake, active and pd benches keep the trapezoidal rule: in them the comparator is held, or its decisions
-    are not what they measure. Note 24's second decision may have had the same cause; its fix stays.
+    are not what they measure. Note 24's second decision may have had the same cause; its fix stays. (The
+    weak pull-up is gone and the cause is in note 34.)
 
-28. **The StrongARM sat balanced for a whole phase 2 in the simulator** (code 3, tt, clock 36 of the record,
+28. **The StrongARM sat balanced for a whole phase 2 in the simulator** (the tie-breaker is gone: notes 32, 34) (code 3, tt, clock 36 of the record,
     scratch run E2 and the top run of 2026-12-21): with 0.6 mV at its input, outa and outb settled together at
     0.70 V, D and DB were both high, so the DAC gave nothing while DOUT gave a bit. Gear's rule damps a growing
     mode once the step is several times its time constant, so after the strobe's edge the steps grew and held
@@ -145,7 +159,7 @@ all are from schematic (transistor) simulations or from the project's own Python
     codes 1, 4, 5, 8). With the wrong phase the ideal reference was a different realisation, and its noise
     near the notch scattered by several dB. Fix: SAMPLE_U = 0.5 in benches/top.py.
 
-30. **Open: the loop's noise near the notch is 1.5 to 6.7 dB over the ideal loop's.** The top bench by hand at the
+30. **The loop's noise near the notch was 1.5 to 6.7 dB over the ideal loop's** (closed: notes 33 to 35). The top bench by hand at the
     plan's 32 + 256 clocks, tt (2026-12-21), codes 0 to 8: +2.3, +1.5, +1.7, +5.6, +6.7, +4.6, +4.0, +4.8 and
     +3.6 dB, so code 4 misses the 6 dB limit and codes_ok = 8; at the 96-clock record, 8 in a hand run (code 3,
     +10.9 dB) and 7 in CI (codes 3 and 5). What was checked: the recorded states follow the loop's equation to 0.15 to 0.6 mFS rms, and
@@ -161,6 +175,70 @@ all are from schematic (transistor) simulations or from the project's own Python
     0.7 mV rms at code 4 (scratch runs B1 and C3). At 96 clocks the criterion is also noisy: the ideal reference alone
     moves by 5 to 11 dB when its input phase moves by 0.02 clock (code 3), so codes pass and fail by chance
     near the limit.
+
+32. **The first cut's comparator carried devices that only steered the simulator** (design review): the
+    tie-breaker of note 28, the weak strobe pull-up of note 26 and the tied-off hold chain of note 25. In
+    silicon they would cost about 3.5 uA, bias small decisions toward d = -1, fight the precharge for 8 to 10
+    ns into phase 1 and load P2D. Fix: all three are gone (84 devices to 62); the strobe driver is W 2 um both
+    ways (about 0.2 ns edges); the simulation's artefacts are cured in the bench (note 34). The hold through
+    the first phase 2 after reset (F8) now comes from the sequencer: HOLD, RST one clock later in a dfstp that
+    PD sets (rtl/sharne_ctrl.sv; still 39 cells after synthesis; logic bench 0 failures of 7,209 checks with
+    17 HOLD releases, reset test 0 unknown outputs, flow 0 violations, slack 396.039 / 0.171 ns).
+33. **HOLD's release strobed the comparator in phase 1.** HOLD falls 1 to 3 ns after CLK rises, while P2D is
+    still high (it falls 2 to 5 ns after phase 2 ends) and the delayed p2dl with it: the strobe's NAND saw
+    all three inputs high, the strobe pulsed to 1.49 V, the StrongARM decided on the next clock's input in
+    phase 1, and DOUT went to 1 after a held clock (comparator_char at tt, clocks 1 and 8; scratch run dbg of
+    the same bench traced it). Fix: NOR(HOLD, PD) enters holdb through a latch that is open only while P2D is
+    low, so holdb never changes while P2D is high and a strobe can start only at P2D's rising edge; PD
+    clears the latch whether it is open or shut. comparator_char at tt after it: decisions right at +-1 and
+    +-300 mV in 1.12 to 1.13 ns and 0.58 ns, clocks 0, 1, 6 to 8 and 11 held with DOUT = 0, 1.0 uA average,
+    0.40 nA in power-down with the clock stopped low and 0.35 nA stopped high.
+34. **The whole macro's decisions were the simulator's, not the circuit's, and the cure is in the step
+    control.** With the rebuilt comparator (sharp strobe, no tie-breaker) the first top runs took decisions
+    against the sum nodes at inputs up to 270 mV, and swapped decided latches. Scratch runs of code 3 at tt,
+    40 clocks after READY, each decision checked against SUMP - SUMN before its strobe (sharne.decide), runs
+    A to X and W0 to W3 of 2026-12-21:
+    - *The cause.* The bench's chgtol was 1e-13 C, ten times ngspice's own and a hundred times the charge on a
+      latch node of a few fF, so the truncation-error control could not see the StrongARM regenerate: it took
+      steps of 0.2 to 0.7 ns across a regeneration whose time constant is near 0.1 ns, and Gear's rule and the
+      trapezoidal rule alike flip a growing mode's sign in such a step. The XSPICE devices' trtol of 1 (R12)
+      had been partly standing in for a sane chgtol. With trtol 1 and chgtol 1e-13 (run A, 151 points a
+      clock) 4 of 46 decisions went wrong at up to 21 mV; at trtol 7 and chgtol 1e-13 (runs B to E) 7 to 23
+      went wrong and up to 23 were unsettled;
+      at chgtol 1e-15 none (runs I, J: 282 points a clock), 3e-15 four (P), 1e-14 alone thirteen (N).
+      Breakpoints at a guessed strobe time did not help while the tolerance was blind: the simulated strobe
+      itself then wandered by up to 45 ns (run B), and still by 3 ns with a PULSE clock (run G).
+    - *A decided latch swapped at a clock edge.* With chgtol 1e-15, 17 of 103 decisions of a full record
+      changed as CLK rose: a 24 ns step ended on the clock's breakpoint, and the next step of 0.7 ns, in which
+      nothing drives the latch, converged to the latch's other state (scratch run dbg3). Breakpoints 3 and 2 ns
+      before every clock edge (so the step is short when the edge comes) removed every one (run W1 against W0;
+      a 5 ns step cap did too, W2, for 15% more points).
+    - *The bench now.* chgtol 1e-14 (ngspice's own), trtol 7 (xtrtol; ngspice's own), reltol 2e-3, Gear's
+      rule, KLU, a PULSE clock, breakpoints 3 and 2 ns before every clock edge, and a 0.3 ns grid of breakpoints
+      over 4.8 ns of every decision in the record, from 1.2 ns before p2dl starts to rise at that corner, which
+      a three-clock run of the macro at the corner measures first (272.2 ns into the clock at tt, 278.9 ns at
+      ss 0 C, 268.9 ns at ff 70 C). The simulated strobe still moves by a few tenths of a ns; the grid covers
+      it. Run X1 (this setting on 24 clocks): 196 points a clock, no wrong decision. Top runs of codes 0 and 3
+      at tt (96-clock records): 103 of 103 decisions right above 1 mV each, no latch change outside its window.
+      The whole matrix: see the results (every decision of every code right at tt, ss 0 C and ff 70 C).
+    - *Cost.* About 221 points a clock in the record and 139 in reset; code 3 at tt took 10.3 minutes of CPU
+      for its 138 clocks (4.5 s a clock, two runs side by side on 8 cores), against 4.3 s a clock for the first
+      cut's bench at trtol 1, whose decisions were wrong. The clock now starts one clock before PD falls, so
+      the 4.5 us of power-down before it cost 82 points in all.
+    Notes 22, 26, 28 and 30 describe the earlier attempts; their device fixes are gone (note 32).
+35. **The noise criterion of codes_ok was mostly chance** (design review): it compared the residual near the
+    notch with one ideal realisation at the same phase, which alone moves 5 to 11 dB with a 0.02-clock phase
+    change, and no test failed when any one criterion was switched off. Fix: sharne/codes.py judges the plan's
+    five criteria; noise against the median of the same ideal ensemble that sets the density window; a loop
+    criterion that fits the recorded states to the loop's equation (input and DAC coefficients within 5% of
+    k, cell 2 within 1%, the fitted resonator inside the locked rows' box widened by three of the fit's
+    standard errors), checks DOUT against the sign of y above 10 mFS and counts DOUT's crossings. Each
+    criterion has a fault that it alone catches (tests/test_codes.py). tools/codes_stats.py, 200 seeded
+    trials of a loop within the locked rows (r = 0.998, 2 mFS offsets, a 1 mFS dither): 9 of 9 in 70% at 64
+    recorded clocks, 94% at 96, 95% at 128, 97% at 192, 100% at 256; the record stays 8 + 96 clocks for CI's
+    time, and the share is the known chance that a sound circuit misses one code somewhere (one code over
+    the 6 dB noise limit in about 0.5% of code-runs). The earlier listed miss of note 23 (one phase of the
+    old tests) went with the old criterion.
 
 ## Bias
 

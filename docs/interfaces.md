@@ -9,10 +9,10 @@ Full scale is the rails: +-VDD differential. fs = 2 MHz, T = 500 ns.
 | clkgen | VDD VSS CLK P1 P1B P2 P2B P1D P1DB P2D P2DB |
 | bias | VDD VSS IBIAS PD VBN VCN VCP VBP VCM BIAS_OK |
 | ota | VDD VSS INP INN OUTP OUTN VCM VBN VCN VCP VBP P1 P1B P2 P2B |
-| comparator | VDD VSS INP INN P1 P1B P2D P2DB RST PD DOUT D DB |
+| comparator | VDD VSS INP INN P2D HOLD PD DOUT D DB |
 | tune_array | see cells/resonator.spice |
 | sc1, sc2 | see cells/resonator.spice |
-| sharne_ctrl | CLK PD CODE3 CODE2 CODE1 CODE0 BIAS_OK T3 T2 T1 T0 SAP SAN RST READY CODE_ERR VDD VSS |
+| sharne_ctrl | CLK PD CODE3 CODE2 CODE1 CODE0 BIAS_OK T3 T2 T1 T0 SAP SAN RST HOLD READY CODE_ERR VDD VSS |
 
 Phases: CLK high is phase 1 (P1), low is phase 2 (P2). P1 and P2 never overlap (gap >= 5 ns at every
 corner). P1D and P2D are P1 and P2 with their falling edges 2 to 5 ns later. xB is the complement of x.
@@ -24,4 +24,7 @@ stage samples it.
 
 Comparator: INP/INN are the two sum nodes of the y network. d = +1 when INP > INN. D and DB are the DAC
 drive lines: both low while the StrongARM is precharged; in phase 2, once decided, D high for d = +1 or DB
-high for d = -1. DOUT is the SR latch's d (1 for d = +1), buffered.
+high for d = -1. DOUT is the SR latch's d (1 for d = +1), buffered. While HOLD or PD is high the comparator
+stays precharged with its tail off and its latch at d = -1 (DOUT = 0, D = DB = 0); HOLD is RST one clock
+later from sharne_ctrl, so the first phase 2 after RST falls takes no decision. HOLD is taken in only while
+P2D is low, so a strobe starts only at P2D's rising edge.
