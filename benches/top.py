@@ -234,7 +234,9 @@ def main():
     parser.add_argument("--code", type=int, action="append", help="one code (repeatable); default all nine")
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt", help="by hand only")
     parser.add_argument("--png", help="draw the bitstream's spectrum of the (last) code here")
-    parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) // 4))
+    # the sign-off tool runs the four corners side by side: a third of the cores each packs nine codes in
+    # three waves on 8 cores (one run each on 2)
+    parser.add_argument("--jobs", type=int, default=max(1, round((os.cpu_count() or 2) / 3)))
     parser.add_argument("--settle", type=int, default=SETTLE, help="clocks between READY and the record")
     parser.add_argument("--record", type=int, default=RECORD, help="clocks recorded")
     args = parser.parse_args()
