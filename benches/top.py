@@ -163,6 +163,10 @@ def own_views(corner, folder):
     with open(header, "w") as handle:
         handle.write(f"* {corner}\n.lib {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.tech/combined/sky130.lib.spice {process}\n"
                      f".temp {temp}\n.param vdd={vdd}\n")
+    # ngspice's start-up file in the run folder, as the sign-off tool gives its runs: the kit's compatibility
+    # mode (instance sizes as HSPICE reads them), no model check on load, no progress lines, one thread
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n")
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
         for cell in CELLS:

@@ -218,9 +218,12 @@ all are from schematic (transistor) simulations or from the project's own Python
       over 4.8 ns of every decision in the record, from 1.2 ns before p2dl starts to rise at that corner, which
       a three-clock run of the macro at the corner measures first (272.2 ns into the clock at tt, 278.9 ns at
       ss 0 C, 268.9 ns at ff 70 C). The simulated strobe still moves by a few tenths of a ns; the grid covers
-      it. Run X1 (this setting on 24 clocks): 196 points a clock, no wrong decision. Top runs of codes 0 and 3
-      at tt (96-clock records): 103 of 103 decisions right above 1 mV each, no latch change outside its window.
-      The whole matrix: see the results (every decision of every code right at tt, ss 0 C and ff 70 C).
+      it. Run X1 (chgtol 1e-14, the edge breakpoints and a 12-point grid from 272.8 ns, 32 clocks): 196
+      points a clock, no wrong decision; with the grid from p2dl's own crossing of VDD/2 the strobe came
+      first and 9 and 16 of 103 decisions went wrong (top runs of codes 3 and 0), so the grid now starts
+      1.2 ns before p2dl starts to rise. Hand runs of the whole top bench (`python3 benches/top.py --corner
+      C`, 96-clock records, 2026-12-21): at tt, ss 0 C, ss 70 C and ff 70 C every one of the 103 decisions
+      of every code was right above 1 mV, with no DOUT crossing outside its window.
     - *Cost.* About 221 points a clock in the record and 139 in reset; code 3 at tt took 10.3 minutes of CPU
       for its 138 clocks (4.5 s a clock, two runs side by side on 8 cores), against 4.3 s a clock for the first
       cut's bench at trtol 1, whose decisions were wrong. The clock now starts one clock before PD falls, so
@@ -239,6 +242,27 @@ all are from schematic (transistor) simulations or from the project's own Python
     time, and the share is the known chance that a sound circuit misses one code somewhere (one code over
     the 6 dB noise limit in about 0.5% of code-runs). The earlier listed miss of note 23 (one phase of the
     old tests) went with the old criterion.
+
+36. **Open: the slow corners.** `signoff sim signoff/sharne.toml top` at ss 1.71 V 70 C and ss 1.71 V 0 C (res and
+    cap high, 2026-12-21) scored 5 and 7 of 9; every decision was right above 1 mV in both. Two causes:
+    - *The loop's fitted pole radius is above 1 at codes 4 to 8* (1.0008 to 1.0048; 0.998 to 0.999 at tt
+      and ff 70 C), so codes 6 to 8 at ss 70 C and 8 at ss 0 C leave the loop criterion's box (0.995 to 1,
+      widened by three standard errors to about 1.003). The resonator alone does not: its ring-down at
+      ss 70 C with clkgen's own phases and the sign-off's corner files (scratch run rd_ss70) gives 0.9983
+      to 0.9993 at codes 0 to 7. Fitting cell 2 with a v2 term as well moves the radius further up (to
+      1.006 at code 8), so it is not the fit leaving out Longo's imperfect cancellation. Something in the
+      running loop at the slow corners adds charge with the states: the VCM divider that the plates pump
+      (R6; its res is high there) and the OTA's gain at the larger swing are the first suspects; the VCM
+      buffer comes with the corners' work.
+    - *A decided SR latch swapped state in phase 1*, about 10 ns after CLK rose, in one clock of code 2 at
+      ss 70 C and one of code 7 at ss 0 C (DOUT changed in a 1.2 and a 0.9 ns step that followed a 2 ns
+      one, with the StrongARM precharged and holdb high, so nothing drove it). Its rate here is about one
+      in 900 recorded clocks at the slow corners; it was not seen in 936 at tt or at ff 70 C. A rerun of
+      the same deck outside the sign-off tool, whose start-up file differs, did not repeat it, so it is a
+      numerical event in one step, like the first landing's phase-1 flips (R3). Next: breakpoints before
+      each phase edge from the corner's own timing, as before each clock edge, and a test over several
+      thousand clocks. The top bench already fails such a code (criterion 4 counts DOUT's crossings
+      outside its window), and the row stays pending.
 
 ## Bias
 
