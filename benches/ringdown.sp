@@ -1,6 +1,7 @@
-Sharne ringdown: the resonator open loop, one DAC kick at each of the nine codes, 64 clocks of ring-down each
-* One transient steps through CODE 0..8, 69 clocks a code: 4 clocks of RST (the code changes then),
-* one clock whose phase 2 kicks cell 1 through the DAC (d = +1), then 64 clocks of free ring-down.
+Sharne ringdown: the resonator open loop, one DAC kick at each of the nine codes, 40 clocks of ring-down each
+* One transient steps through CODE 0..8, 45 clocks a code: 4 clocks of RST (the code changes then),
+* one clock whose phase 2 kicks cell 1 through the DAC (d = +1), then 40 clocks of free ring-down (a fit
+* of 40 gives r and f0 within 1e-5 of a fit of 64 on the same record: docs/design-notes.md, note 3).
 * The input is at VCM through 1 kOhm a side (u = 0). The resonator alone: its eight phase lines come from
 * the bench with clkgen's timing at typical (9 ns gap, delayed phases falling 3 ns later), 1 ns edges,
 * through 50 Ohm; VCM and the OTA bias come from the bias block on the 10 uA bench current.
@@ -9,7 +10,7 @@ Sharne ringdown: the resonator open loop, one DAC kick at each of the nine codes
 
 .include ../cells/resonator.spice
 
-.param T=500n clocks=69 tseg={clocks*T}
+.param T=500n clocks=45 tseg={clocks*T}
 * real edges on the bench's logic lines: 100 Ohm into the 20 fF wire and gate load of each line
 .param redge=100 cedge=20f
 
@@ -80,7 +81,7 @@ Csumn SUMN VSS 20f
 .control
 set num_threads=1
 save v(V1P) v(V1N) v(V2P) v(V2N)
-tran 25n 310.5u
+tran 25n 202.5u
 if length(time) < 10
   echo "ringdown: transient failed"
   quit 1

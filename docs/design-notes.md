@@ -24,6 +24,9 @@ all are from schematic (transistor) simulations or from the project's own Python
    and the same centre to 1e-5 of fs (scratch run, tt). The eight phase lines of the resonator-alone
    benches (ringdown, settle) come from bench sources with clkgen's typical timing, 1 ns edges and 50 Ohm,
    which takes clkgen's 84 devices out of those runs; the top bench keeps clkgen.
+   Then 40 (45 clocks a code with the reset and the kick), for CI's time: on a ring-down at ss 1.71 V 70 C
+   (scratch run rd_ss70, clkgen's phases, 2026-12-21) a fit of clocks 5..44 gave r within 8e-6 and f0
+   within 3e-6 of fs of a fit of clocks 5..68, at codes 0 to 7.
 4. **The comparator's coefficient must equal the resonator's exactly.** With y = -(a_y v1 + v2) and the
    resonator's a, |NTF| at DC is 2(1 + a)/(1 + a_y) and at fs/2 2(1 - a)/(1 - a_y): any difference lifts
    one of them above 2. So the sum network takes n units of v1 against Cq = 2 Cf1 = 48 units of v2, the
