@@ -39,7 +39,27 @@ CORNERS = {"tt": ("tt", 1.8, 27), "ss0": ("ss", 1.71, 0), "ss70": ("ss", 1.71, 7
 
 RECORD_SAVES = ("v(DOUT) v(READY) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.sump) v(xdut.sumn) "
                 "v(xdut.d) v(xdut.db) v(xdut.xcmp.stb)")
-STROBE_GRID = (0.3e-9, 16, 1.2e-9)  # breakpoint spacing, count, and lead before p2dl's earliest rise
+STROBE_GRID = (0.3e-9, 12, 0.9e-9)  # breakpoint spacing, count, and lead before p2dl's earliest rise
+PHASES = ("p1", "p1d", "p2", "p2d")
+# before P1's and P2's rising edges, seconds, where most switches close and charge moves: a decided SR latch
+# was swapped in a 1 ns step across P1's rise (docs/design-notes.md)
+EDGE_LEADS = {("p1", "rise"): (1.0e-9, 0.4e-9), ("p2", "rise"): (1.0e-9, 0.4e-9)}
+
+
+class Timing:
+    """The corner's own timing, seconds into the clock: where p2dl starts to rise (the strobe follows within a
+    nanosecond) and each phase's rising and falling edge, as the three-clock run before the record gives it."""
+
+    def __init__(self, strobe, edges):
+        self.strobe, self.edges = strobe, edges
+
+    def instants(self):
+        """The breakpoints of every clock of the record, seconds into the clock, sorted."""
+        step, count, lead = STROBE_GRID
+        marks = [self.strobe - lead + i * step for i in range(count)]
+        for edge, leads in EDGE_LEADS.items():
+            marks += [self.edges[edge] - lead_ for lead_ in leads]
+        return sorted(m % T for m in marks)
 
 
 def clock_start():
@@ -47,29 +67,42 @@ def clock_start():
     return (np.floor(PD_FALL / T) - 1) * T
 
 
-def breakpoints(strobe=None, first_clock=0):
+def pulses(name, instants, start):
+    """PULSE sources, each driving only a resistor, whose corners (TD, +TR, +TR+PW, +TR+PW+TF) fall on the
+    instants (seconds into the clock, sorted, within one clock) of every clock from `start` on."""
+    instants = list(instants)
+    while len(instants) % 4:
+        instants.append(instants[-1] + 0.05e-9)        # a spare corner just after the last
+    lines = []
+    for i in range(0, len(instants), 4):
+        t0, t1, t2, t3 = instants[i:i + 4]
+        if not (t0 < t1 < t2 < t3 < t0 + T):
+            raise ValueError(f"breakpoints {instants[i:i + 4]} are not four rising instants within a clock")
+        lines += [f"V{name}{i // 4} {name}{i // 4} 0 PULSE(0 1 {start + t0:.6e} {t1 - t0:.4e} {t3 - t2:.4e} "
+                  f"{t2 - t1:.4e} {T:.4e})", f"R{name}{i // 4} {name}{i // 4} 0 1k"]
+    return lines
+
+
+def breakpoints(timing=None, first_clock=0):
     """Sources whose corners are breakpoints: 3 and 2 ns before every clock edge and, from clock first_clock
-    on, a 0.3 ns grid over 4.8 ns from 1.2 ns before p2dl's earliest rise (strobe, seconds into the clock):
-    the strobe rises within a nanosecond of it, and the simulated edge moves by some tenths of a ns."""
+    on, the instants of timing (Timing): a 0.3 ns grid over 3.6 ns from 0.9 ns before p2dl starts to rise
+    (the strobe follows it by about 0.3 ns; the simulated edge moves by some tenths of a ns), and 1 and
+    0.4 ns before P1 and P2 rise."""
     start = clock_start()
     lines = [f"Vbpe bpe 0 PULSE(0 1 {start - 3e-9:.6e} 1n 1n 249n 500n)", "Rbpe bpe 0 1k"]
-    if strobe is not None:
-        step, count, lead = STROBE_GRID
-        for i in range(count // 4):          # four corners a PULSE period: TD, +TR, +TR+PW, +TR+PW+TF
-            td = first_clock * T + strobe - lead + 4 * i * step
-            lines += [f"Vbps{i} bps{i} 0 PULSE(0 1 {td:.6e} {step:.3e} {step:.3e} {step:.3e} 500n)",
-                      f"Rbps{i} bps{i} 0 1k"]
+    if timing is not None:
+        lines += pulses("bpr", timing.instants(), first_clock * T)
     return "\n".join(lines)
 
 
-def deck_text(code, vdd, header, netlist, ctrl, stop, saves, write, strobe=None):
+def deck_text(code, vdd, header, netlist, ctrl, stop, saves, write, timing=None):
     bits = [(code >> i) & 1 for i in range(4)]
     f = design.centre(design.a_drawn(code))
     template = open(os.path.join(ROOT, "benches", "top_deck.sp")).read()
     return template.format(code=code, header=header, netlist=netlist, root=os.path.abspath(ROOT), ctrl=ctrl,
                            c3=bits[3] * vdd, c2=bits[2] * vdd, c1=bits[1] * vdd, c0=bits[0] * vdd,
                            fin=f / T, side=AMPLITUDE * vdd / 2, stop=f"{stop:.4e}", saves=saves, write=write,
-                           breakpoints=breakpoints(strobe, record.expected_first_clock()),
+                           breakpoints=breakpoints(timing, record.expected_first_clock()),
                            clkstart=f"{clock_start():.4e}", pdfall=PD_FALL, pdfall2=PD_FALL + 1e-9)
 
 
@@ -94,27 +127,39 @@ def ngspice(deck_path, text, minutes):
     return usage.ru_utime + usage.ru_stime
 
 
-def strobe_time(folder, vdd, header, netlist, ctrl, minutes=10):
-    """When the strobe's delayed phase p2dl starts to rise (crosses 20% of VDD; the strobe's NAND switches
-    soon after), in seconds into the clock, the earliest of three clocks of the macro (held in reset) at this
-    corner with the same options as the record."""
+def corner_timing(folder, vdd, header, netlist, ctrl, minutes=10):
+    """The corner's own timing (Timing) from three clocks of the macro, held in reset, with the same options as
+    the record; returns it and the run's CPU seconds. p2dl's start is where it crosses 20% of VDD (the strobe's
+    NAND switches soon after), the earliest of the clocks; a phase's edge is where it crosses VDD/2."""
     out = os.path.join(folder, "top_timing.txt")
     stop = clock_start() + 4 * T
-    text = deck_text(4, vdd, header, netlist, ctrl, stop, "v(CLK) v(xdut.xcmp.p2dl)",
-                     f"wrdata {out} v(xdut.xcmp.p2dl)")
+    nodes = " ".join(f"v(xdut.{p})" for p in PHASES)
+    text = deck_text(4, vdd, header, netlist, ctrl, stop, f"v(xdut.xcmp.p2dl) {nodes}",
+                     f"wrdata {out} v(xdut.xcmp.p2dl) {nodes}")
     cpu = ngspice(os.path.join(folder, "top_timing.sp"), text, minutes)
-    time, (p2dl,) = wave.read_wrdata(out, 1)
-    rises = decide.edges(time, p2dl, 0.2 * vdd, rising=True)
-    rises = rises[rises > clock_start() + T]
-    if rises.size < 2:
-        raise wave.BadData(f"{out}: the strobe's delayed phase rose {rises.size} times in three clocks")
-    into = rises - np.floor(rises / T) * T
-    if not (T / 2 < into.min() and into.max() < T / 2 + 50e-9 and np.ptp(into) < 2e-9):
-        raise wave.BadData(f"{out}: p2dl rises at {into * 1e9} ns into the clock, not once shortly after CLK falls")
-    return float(into.min()), cpu
+    time, (p2dl, *phases) = wave.read_wrdata(out, 1 + len(PHASES))
+
+    def into(level, wave_, rising, name):
+        at = decide.edges(time, wave_, level, rising=rising)
+        at = at[at > clock_start() + T]
+        if at.size < 2:
+            raise wave.BadData(f"{out}: {name} crossed {level:.3f} V {at.size} times in three clocks")
+        at = at - np.floor(at / T) * T
+        if np.ptp(at) > 2e-9:
+            raise wave.BadData(f"{out}: {name} crosses at {at * 1e9} ns into the clocks, not at one instant")
+        return at
+
+    strobe = into(0.2 * vdd, p2dl, True, "p2dl")
+    if not (T / 2 < strobe.min() and strobe.max() < T / 2 + 50e-9):
+        raise wave.BadData(f"{out}: p2dl rises at {strobe * 1e9} ns into the clock, not shortly after CLK falls")
+    edges = {}
+    for name, wave_ in zip(PHASES, phases):
+        for way in ("rise", "fall"):
+            edges[(name, way)] = float(into(vdd / 2, wave_, way == "rise", f"{name} ({way})").mean())
+    return Timing(float(strobe.min()), edges), cpu
 
 
-def simulate(code, folder, vdd, header, netlist, ctrl, settle, length, strobe, minutes=40):
+def simulate(code, folder, vdd, header, netlist, ctrl, settle, length, timing, minutes=60):
     """Runs one code; returns the paths of its record and of its decision data, and its CPU seconds."""
     out = os.path.join(folder, f"top_code{code}.txt")
     dec = os.path.join(folder, f"top_code{code}_decisions.txt")
@@ -124,7 +169,7 @@ def simulate(code, folder, vdd, header, netlist, ctrl, settle, length, strobe, m
     stop = (record.expected_first_clock() + settle + length + 1) * T
     try:
         cpu = ngspice(os.path.join(folder, f"top_code{code}.sp"),
-                      deck_text(code, vdd, header, netlist, ctrl, stop, RECORD_SAVES, write, strobe), minutes)
+                      deck_text(code, vdd, header, netlist, ctrl, stop, RECORD_SAVES, write, timing), minutes)
     except RuntimeError as err:
         raise RuntimeError(f"code {code}: {err}") from err
     return out, dec, cpu
@@ -250,15 +295,16 @@ def main():
     folder, vdd, header, netlist = run_views("top", args.corner)
     ctrl = cosim_view(folder)
     try:
-        strobe, cpu = strobe_time(folder, vdd, header, netlist, ctrl)
+        timing, cpu = corner_timing(folder, vdd, header, netlist, ctrl)
     except (RuntimeError, subprocess.TimeoutExpired, wave.BadData) as err:
-        print(f"top: the strobe's timing: {err}", file=sys.stderr)
+        print(f"top: the corner's timing: {err}", file=sys.stderr)
         return 1
-    print(f"# p2dl starts to rise {strobe * 1e9:.2f} ns into the clock: the decision's breakpoints from "
-          f"{(strobe - STROBE_GRID[2]) * 1e9:.2f} ns (that run: {cpu:.0f} s of CPU)", flush=True)
+    print(f"# timing, ns into the clock: p2dl starts to rise at {timing.strobe * 1e9:.2f}; "
+          + ", ".join(f"{p} {w} {t * 1e9:.2f}" for (p, w), t in timing.edges.items())
+          + f" (that run: {cpu:.0f} s of CPU)", flush=True)
     with concurrent.futures.ThreadPoolExecutor(max(1, args.jobs)) as pool:
         jobs = {code: pool.submit(simulate, code, folder, vdd, header, netlist, ctrl, args.settle, args.record,
-                                  strobe) for code in chosen}
+                                  timing) for code in chosen}
     passed, failed_runs, last_bits, total_cpu = 0, [], None, cpu
     for code in chosen:
         try:

@@ -162,3 +162,32 @@ def test_top_evaluate_refuses_a_missing_decision_file(tmp_path):
     test_codes.write_top(out, bits, v1, v2)
     with pytest.raises(wave.BadData):
         top.evaluate(2, (out, tmp_path / "absent.txt"), 1.8, codes.SETTLE, codes.RECORD)
+
+
+def test_top_breakpoint_sources():
+    """The PULSE sources' corners land on the instants given, every clock from the start given; an instant
+    out of order is refused."""
+    top = load("top")
+    lines = top.pulses("bp", [10e-9, 11e-9, 13e-9, 16e-9, 300e-9], 2e-6)
+    sources = [line for line in lines if line.startswith("V")]
+    assert len(sources) == 2                        # five instants and three spare corners: two sources
+    corners = []
+    for line in sources:
+        td, tr, tf, pw, per = (float(x) for x in line.split("PULSE(")[1].rstrip(")").split()[2:])
+        assert per == pytest.approx(T)
+        corners += [td, td + tr, td + tr + pw, td + tr + pw + tf]
+    assert corners[:5] == pytest.approx([2e-6 + t for t in (10e-9, 11e-9, 13e-9, 16e-9, 300e-9)], abs=1e-13)
+    with pytest.raises(ValueError):
+        top.pulses("bp", [10e-9, 12e-9, 11e-9, 16e-9], 0.0)
+
+
+def test_top_timing_instants():
+    """The record's breakpoints: the strobe grid from 0.9 ns before p2dl starts to rise, and 1 and 0.4 ns
+    before P1 and P2 rise, each taken from its own edge (a swapped edge moves them)."""
+    top = load("top")
+    edges = {("p1", "rise"): 9.85e-9, ("p2", "rise"): 259.69e-9}
+    marks = top.Timing(272.1e-9, edges).instants()
+    assert len(marks) == 16 and marks == sorted(marks)
+    assert marks[0] == pytest.approx(8.85e-9) and marks[1] == pytest.approx(9.45e-9)
+    assert marks[2] == pytest.approx(258.69e-9) and marks[3] == pytest.approx(259.29e-9)
+    assert marks[4] == pytest.approx(271.2e-9) and marks[-1] == pytest.approx(271.2e-9 + 11 * 0.3e-9)

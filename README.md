@@ -58,7 +58,7 @@ Two commands, from the project's root. The first runs the main job: it builds ev
 transistor-level modulator at typical at one code (CODE=4 unless given; about 10 minutes of one core),
 printing its figures (the five criteria of codes_ok, the decisions checked against the sum nodes, the CPU
 time) and writing `build/top/spectrum_code4.png`. The second passes the tests (`make test`: the logic's
-benches in Icarus, then pytest, 118 tests).
+benches in Icarus, then pytest, 120 tests).
 
     make main CODE=4
     make test

@@ -266,6 +266,16 @@ all are from schematic (transistor) simulations or from the project's own Python
       each phase edge from the corner's own timing, as before each clock edge, and a test over several
       thousand clocks. The top bench already fails such a code (criterion 4 counts DOUT's crossings
       outside its window), and the row stays pending.
+    - *The same at tt, and the cure.* `signoff sim signoff/sharne.toml top --corner tt_1v80_27C` (the sign-off
+      tool's own start-up file) scored 8: in one clock of code 8, DOUT fell in a 0.94 ns step from 8.4 to
+      9.3 ns into the clock (P1 rises at 9.85 ns at tt), with D and DB low and the StrongARM precharged;
+      all 103 decisions were right. The top bench now also puts breakpoints 1.0 and 0.4 ns before P1's and
+      P2's rising edges, taken with the other phase edges from the corner's own three-clock run, so the step
+      is short where most switches close (bps at all eight phase edges cost 292 points a clock against 220:
+      too dear). The same command after it (run folder build/sim-top-tt2, 2026-12-21): codes_ok = 9 at tt,
+      103 of 103 decisions right above 1 mV at every code, no crossing outside the window, fitted radius
+      0.9982 to 0.9992; 668 to 801 s of CPU a code (three runs side by side), 110.9 CPU-minutes for the
+      nine codes and the timing run. The slow corners were not rerun with it before the CI run.
 
 ## Bias
 

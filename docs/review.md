@@ -19,7 +19,7 @@ run are in docs/results.md.
 | F9 CI time | the top record is 8 + 96 clocks after the 32 reset clocks (R1's statistics), the logic in d_cosim, the clock started one clock before PD falls; each code prints its CPU time; the CPU and wall times of every bench are in docs/design-notes.md | recorded; over the aim (R12) |
 | R1 noise criterion mostly chance | `sharne/codes.py`: the plan's five criteria, noise against the median of the ideal ensemble, a loop criterion fitting the recorded states (u and d coefficients within 5% of k, cell 2 within 1%, the fitted resonator in the locked rows' box widened by three standard errors, DOUT against the sign of y above 10 mFS, DOUT's crossings); `tests/test_codes.py`: a fault that each criterion alone catches (swing: opposite OTA offsets; tone: Cin and Cdac 4.5% apart; density: same-sign offsets; loop: k halved, the notch 1% of fs off either way, a comparator wrong in 6% of clocks at y under 80 mFS; noise: a spur fs/96 from the centre), the plan's six faults below 9; `top.evaluate` on a synthetic record with a known input phase (tests/test_posts.py); tools/codes_stats.py: a loop within the rows scores 9 of 9 in 94% of 200 seeded trials at 96 clocks (70% at 64, 100% at 256) | done; the plan's faults are each caught by the loop criterion among others, so swing, tone, density and noise each have a case of their own |
 | R2 sum network shares cell 1's nodes | cells/tune_array: the sum network on its own bottom plates and switches (YQP, YG1P..YG4P, YBP, YSP and the N side's), sized for its own load; the array alone at code 8 leaves 5e-6 of y 14 ns after P2D at ss 0 C against 23% before (design note 31); ntf 2.000000 on the new netlist; the planted fault (one y-bank unit short) raises it to 2.25 | fixed |
-| R3 DOUT changes more than once a clock | `sharne/record.py` counts DOUT's crossings a clock, inside and outside its decision window, and criterion 4 allows one inside and none outside; `sharne/decide.py` checks every decision of a run against the sum nodes before its strobe (tests/test_decide.py); the top bench's step control (design note 34): chgtol 1e-14, breakpoints 3 and 2 ns before every clock edge, a 0.3 ns grid over each decision from the corner's own strobe timing | fixed: hand runs of all nine codes at tt, ss 0 C and ff 70 C: every decision right above 1 mV, no crossing outside the window |
+| R3 DOUT changes more than once a clock | `sharne/record.py` counts DOUT's crossings a clock, inside and outside its decision window, and criterion 4 allows one inside and none outside; `sharne/decide.py` checks every decision of a run against the sum nodes before its strobe (tests/test_decide.py); the top bench's step control (design note 34): chgtol 1e-14, breakpoints 3 and 2 ns before every clock edge, a 0.3 ns grid over each decision from the corner's own strobe timing, and breakpoints 1.0 and 0.4 ns before P1 and P2 rise from the same timing run (design note 36) | fixed at tt: `signoff sim` of the top bench at tt (2026-12-21, run sim-top-tt2): codes_ok = 9, every decision right above 1 mV, no crossing outside the window; hand runs at ss 0 C and ff 70 C likewise; at the slow corners before the edge breakpoints, one swapped latch state in about 900 recorded clocks (signoff/pending: modulator_corners) |
 | R4 device fixes for simulator artefacts | cells/comparator redrawn without the tie-breaker, the slow strobe edge and the hold chain (design note 32); HOLD from the sequencer (rtl/sharne_ctrl.sv): logic bench 0 failures in 7,209 checks, reset test 0 unknown outputs, flow 0 route violations, setup 396.039 ns and hold 0.171 ns (rtl/README.md) | fixed |
 | R5 power-down current from standard-Vt PMOS | pd bench (four copies: clock high and low, reference on and off) | open: 314.5 nA at ff 70 C in the last CI run before this repair (signoff/pending) |
 | R6 VCM pumped by the switched capacitors | wake bench (VCM against its final value); the VCM buffer and its stab row are not built | open (signoff/pending: wake_bias, vcm_buffer_phase_margin) |
