@@ -26,39 +26,47 @@ within 1% of its value at least 5 us before PD falls; CODE 9..15 is refused (COD
 
 Every figure below is from the transistor-level **schematic** (xschem netlists of the leaf cells with the
 kit's models; no layout yet), made by `signoff run signoff/sharne.toml` in `bash .ci/run` on a clean clone
-(2026-12-21, commit df5415d) unless the row names a hand run; none is from the model (not built yet) or from an extracted layout. The worst over the corners
-tt 1.8 V 27 C, ss 1.71 V 0 C, ss 1.71 V 70 C and ff 1.89 V 70 C unless the row says otherwise; the whole table,
-collected from that run, is `docs/results.md`, and `signoff/pending` lists every row, cell and fault not met or not built.
+(2026-12-21, commit 9682c40, 77.5 minutes on 8 cores, SIGNOFF OPEN); none is from the model (not built yet)
+or from an extracted layout. The worst over the corners tt 1.8 V 27 C, ss 1.71 V 0 C, ss 1.71 V 70 C and
+ff 1.89 V 70 C unless the row says otherwise; the whole table, collected from that run by tools/results.py,
+is `docs/results.md`, and `signoff/pending` lists every row, cell and fault not met or not built.
 
 | row (limit) | figure | where | status |
 |---|---|---|---|
-| centre frequency (<= 0.1% of fs), ringdown, 10 mismatch samples | 0.020% of fs | tt, sample 7 | met |
-| pole radius (>= 0.995), ringdown | 0.9978 (0.9984 at tt over ten samples) | ss 1.71 V 0 C (signoff sim) | met |
-| OTA settling to 0.05% (<= 150 ns), settle | 120 ns | ss 1.71 V 70 C | met |
+| centre frequency (<= 0.1% of fs), ringdown, 10 mismatch samples | 0.0152% of fs | tt, sample 7 | met |
+| pole radius (>= 0.995), ringdown, 10 mismatch samples | 0.99807 | tt, sample 4 | met |
+| OTA settling to 0.05% (<= 150 ns), settle | 130.8 ns | ss 1.71 V 70 C | met |
 | phase margin, differential (>= 60 deg), stab | 70.7 deg | ff 1.89 V 70 C | met |
 | phase margin, common mode (>= 45 deg), stab | 94.4 deg | ff 1.89 V 70 C | met |
-| integrator CM at READY (<= 20 mV), wake | 4.6 mV | tt | met |
-| bias at READY (<= 2% of final), wake | 7.9% (VCM; 3.2 to 3.8% at the other corners) | ss 1.71 V 70 C | missed: pending |
-| power-down current at 70 C (<= 200 nA), pd | 314.5 nA (35.4 nA at tt) | ff 1.89 V 70 C | missed: pending |
-| active current at tt (<= 700 uA), active | 417.6 uA | tt | met |
-| max |NTF| (<= 2), ntf, drawn ratios | 2.000000 | all nine codes | met |
-| max |NTF| away from DC and fs/2 (<= 2), ntf | 1.9997 | code 0 | met |
-| codes_ok at tt (= 9), top | 7 (codes 3 and 5: noise near the notch +10.3 and +7.0 dB over the ideal loop); 8 in hand runs at 96 and at the plan's 256 clocks | tt | missed: pending |
-| codes_ok at every corner (= 9), top | 5 (ss 1.71 V 0 C and 70 C); 7 at ff 1.89 V 70 C | ss | missed: pending |
+| VCM buffer phase margin (>= 60 deg), stab | no buffer yet | | pending |
+| integrator CM at READY (<= 20 mV), wake | 10.6 mV | ss 1.71 V 0 C | met |
+| bias at READY (<= 2% of final), wake | 5.4% (VCM; 2.4 to 4.6% at the other corners) | ss 1.71 V 0 C | missed: pending |
+| power-down current at 70 C (<= 200 nA), pd | 314.8 nA (35.5 nA at tt) | ff 1.89 V 70 C | missed: pending |
+| active current at tt (<= 700 uA), active | 415.3 uA | tt | met |
+| max \|NTF\| (<= 2), ntf, drawn ratios | 2.000000 | all nine codes | met |
+| max \|NTF\| away from DC and fs/2 (<= 2), ntf | 1.9997 | code 0 | met |
+| codes_ok at tt (= 9), top | 9 (every decision right above 1 mV) | tt | met |
+| codes_ok at every corner (= 9), top | 6 (codes 6 to 8: the loop's fitted pole radius 1.0036 to 1.0052); 7 at ss 1.71 V 0 C; 9 at tt and ff 1.89 V 70 C | ss 1.71 V 70 C | missed: pending |
 | logic bench failures (= 0), Icarus | 0 of 7,209 checks | | met |
 | routing violations (= 0), stock OpenROAD flow, sky130hd | 0 | slow and fast | met |
-| setup / hold slack (>= 0), 5% derate | 396.0 ns / 0.172 ns | slow / fast | met |
+| setup / hold slack (>= 0), 5% derate | 396.0 ns / 0.171 ns | slow / fast | met |
 | unknown outputs after reset (= 0), Icarus | 0 | | met |
 | in-band SNDR (>= 52 dB), model | not built | | pending |
 | model against transistors (<= 2% FS), agree | not built | | pending |
 
+![DOUT's spectrum at code 4](docs/spectrum_code4.png)
+
+DOUT's spectrum from `make main CODE=4` (2026-12-21: tt, schematic, the 96 recorded clocks, Hann window; the
+red line is the drawn centre, where the -6 dBFS tone sits; codes_ok's criteria all passed, 103 of 103
+decisions right above 1 mV).
+
 ## Set-up on a fresh machine
 
 Two commands, from the project's root. The first runs the main job: it builds every view and runs the
-transistor-level modulator at typical at one code (CODE=4 unless given; about 10 minutes of one core),
+transistor-level modulator at typical at one code (CODE=4 unless given; 12.5 minutes of one core in a run of 2026-12-21),
 printing its figures (the five criteria of codes_ok, the decisions checked against the sum nodes, the CPU
 time) and writing `build/top/spectrum_code4.png`. The second passes the tests (`make test`: the logic's
-benches in Icarus, then pytest, 120 tests).
+benches in Icarus, then pytest, 123 tests).
 
     make main CODE=4
     make test
@@ -83,6 +91,7 @@ project's sign-off command. Its last line is the verdict: **only `SIGNOFF PASS` 
 | `sharne/` | the measurements (ring-down fit, tone fit, the five codes_ok criteria and the loop they are tried on, the top bench's record and its decision check, settling, NTF at the drawn ratios) |
 | `tests/` | pytest tests of the measurements, the logic's benches, cases and planted faults |
 | `tools/codes_stats.py` | the statistics of the codes_ok judge on seeded loops, from which the top record's length is chosen |
+| `tools/results.py` | collects a sign-off run's figures and times into docs/results.md (which it generated) |
 | `signoff/` | the configuration, the locked limits (a copy) and the pending list |
 | `docs/` | design notes, the review table, block interfaces, results |
 | `doc/design_review.rst` | cases of the second review of the plan |

@@ -276,6 +276,13 @@ all are from schematic (transistor) simulations or from the project's own Python
       103 of 103 decisions right above 1 mV at every code, no crossing outside the window, fitted radius
       0.9982 to 0.9992; 668 to 801 s of CPU a code (three runs side by side), 110.9 CPU-minutes for the
       nine codes and the timing run. The slow corners were not rerun with it before the CI run.
+    - *CI with it* (clean clone of commit 9682c40, 2026-12-21): 9 at tt and at ff 70 C, 7 at ss 0 C, 6 at
+      ss 70 C; all 3,708 decisions right above 1 mV, no DOUT crossing outside its window at any corner, so
+      no swapped latch in 3,744 recorded clocks. Every miss is the loop criterion's radius: 1.0036 to
+      1.0052 at codes 6 to 8 at ss (1.0006 to 1.0023 at codes 0 to 5 there, inside the widened box), 0.9981
+      to 0.9992 at tt and ff. Still open; the first suspects stay VCM pumping (R6) and the OTA's settling
+      at ss (settle: 130.8 ns at ss 70 C against 98.8 at tt), whose slewing is larger in the running loop
+      than in the small ring-down.
 
 ## Bias
 
@@ -332,3 +339,21 @@ aimed at; build and tests under a minute; ringdown 6.5 to 7.5 minutes a sample (
 14 to 18 minutes a wave of two codes a corner, 69 to 85 minutes a corner from its start to its last
 wave's end (read from the run folders' file times). The whole `signoff run` took 6,160 s.
 
+The same, in `bash .ci/run` on a clean clone of commit 9682c40 (2026-12-21, started 15:14 UTC, 8 cores, HOME
+unset, nothing else running): **77.5 minutes in all** (4,650 s; `signoff run` 4,604 s), SIGNOFF OPEN, exit 0;
+within CI's two hours, over the 30 minutes aimed at. Wall time of each bench's run folder, with the others
+sharing the machine (docs/results.md): ringdown 7.9 to 8.7 minutes a sample (ten at tt); settle 3.8 to 4.0;
+stab under 0.1; wake 7.6 to 11.9; pd 6.7 to 10.1; active 13.5; flow 4.1; ntf, logic and reset seconds; top
+55 to 59 minutes a corner (three waves of three codes; the four corners side by side, started 19 minutes in).
+
+CPU of each bench, against the 200 CPU-minute aim for the whole `signoff run`: the top bench prints its own
+(ngspice's user and system time, each code and in all): 112.0 CPU-minutes at tt, 107.2 at ss 0 C, 103.7 at
+ss 70 C, 107.1 at ff 70 C, 430 in all (639 to 801 s a code, about 5 s a running clock). The others were timed
+one run each at tt with time(1) around `signoff sim ... --corner tt_1v80_27C --samples 0` (eight side by side
+on 8 cores, 2026-12-21, after that CI run), in CPU-minutes: ringdown 6.2 a run (ten samples: about 62),
+settle 3.2 (four corners: 13), stab 0.05, wake 7.7 (31), pd 6.0 (24), active 6.6, flow 2.6, ntf 0.1, logic
+and reset a few seconds. **The whole run is about 570 CPU-minutes, 2.9 times the aim**; the top bench is three
+quarters of it. On a 2-core machine it would take about 4.8 hours, beyond CI's two. What it would take: the
+R12 aim of 2 s of CPU a running clock (now about 5 s: 220 to 236 points a clock, 62 of them in the 4 ns of
+the StrongARM's regeneration, which chgtol 1e-14 needs to decide right; the rest at the eight phase edges),
+or fewer runs of the whole macro. Open (R12, signoff/pending: cpu-budget).
