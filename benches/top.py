@@ -40,15 +40,15 @@ CORNERS = {"tt": ("tt", 1.8, 27), "ss0": ("ss", 1.71, 0), "ss70": ("ss", 1.71, 7
 RECORD_SAVES = ("v(DOUT) v(READY) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.sump) v(xdut.sumn) "
                 "v(xdut.d) v(xdut.db) v(xdut.xcmp.stb)")
 STROBE_GRID = (0.3e-9, 12, 0.9e-9)  # breakpoint spacing, count, and lead before p2dl's earliest rise
-PHASES = ("p1", "p1d", "p2", "p2d")
 # before P1's and P2's rising edges, seconds, where most switches close and charge moves: a decided SR latch
 # was swapped in a 1 ns step across P1's rise (docs/design-notes.md)
 EDGE_LEADS = {("p1", "rise"): (1.0e-9, 0.4e-9), ("p2", "rise"): (1.0e-9, 0.4e-9)}
+PHASES = sorted({phase for phase, _ in EDGE_LEADS})   # the phases whose edges the timing run measures
 
 
 class Timing:
     """The corner's own timing, seconds into the clock: where p2dl starts to rise (the strobe follows within a
-    nanosecond) and each phase's rising and falling edge, as the three-clock run before the record gives it."""
+    nanosecond) and the phase edges of EDGE_LEADS, as the three-clock run before the record gives them."""
 
     def __init__(self, strobe, edges):
         self.strobe, self.edges = strobe, edges
@@ -130,7 +130,8 @@ def ngspice(deck_path, text, minutes):
 def corner_timing(folder, vdd, header, netlist, ctrl, minutes=10):
     """The corner's own timing (Timing) from three clocks of the macro, held in reset, with the same options as
     the record; returns it and the run's CPU seconds. p2dl's start is where it crosses 20% of VDD (the strobe's
-    NAND switches soon after), the earliest of the clocks; a phase's edge is where it crosses VDD/2."""
+    NAND switches soon after), the earliest of the clocks; a phase's edge (only those EDGE_LEADS names) is
+    where it crosses VDD/2, the mean of the clocks."""
     out = os.path.join(folder, "top_timing.txt")
     stop = clock_start() + 4 * T
     nodes = " ".join(f"v(xdut.{p})" for p in PHASES)
@@ -152,10 +153,9 @@ def corner_timing(folder, vdd, header, netlist, ctrl, minutes=10):
     strobe = into(0.2 * vdd, p2dl, True, "p2dl")
     if not (T / 2 < strobe.min() and strobe.max() < T / 2 + 50e-9):
         raise wave.BadData(f"{out}: p2dl rises at {strobe * 1e9} ns into the clock, not shortly after CLK falls")
-    edges = {}
-    for name, wave_ in zip(PHASES, phases):
-        for way in ("rise", "fall"):
-            edges[(name, way)] = float(into(vdd / 2, wave_, way == "rise", f"{name} ({way})").mean())
+    waves = dict(zip(PHASES, phases))
+    edges = {(name, way): float(into(vdd / 2, waves[name], way == "rise", f"{name} ({way})").mean())
+             for name, way in EDGE_LEADS}
     return Timing(float(strobe.min()), edges), cpu
 
 

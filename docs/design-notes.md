@@ -270,7 +270,7 @@ all are from schematic (transistor) simulations or from the project's own Python
       tool's own start-up file) scored 8: in one clock of code 8, DOUT fell in a 0.94 ns step from 8.4 to
       9.3 ns into the clock (P1 rises at 9.85 ns at tt), with D and DB low and the StrongARM precharged;
       all 103 decisions were right. The top bench now also puts breakpoints 1.0 and 0.4 ns before P1's and
-      P2's rising edges, taken with the other phase edges from the corner's own three-clock run, so the step
+      P2's rising edges, taken from the corner's own three-clock run (which measures only those two edges and p2dl), so the step
       is short where most switches close (bps at all eight phase edges cost 292 points a clock against 220:
       too dear). The same command after it (run folder build/sim-top-tt2, 2026-12-21): codes_ok = 9 at tt,
       103 of 103 decisions right above 1 mV at every code, no crossing outside the window, fitted radius
