@@ -26,7 +26,7 @@ within 1% of its value at least 5 us before PD falls; CODE 9..15 is refused (COD
 
 Every figure below is from the transistor-level **schematic** (xschem netlists of the leaf cells with the
 kit's models; no layout yet), made by `signoff run signoff/sharne.toml` in `bash .ci/run` on a clean clone
-(2026-12-21, commit 9682c40, 77.5 minutes on 8 cores, SIGNOFF OPEN); none is from the model (not built yet)
+(2026-12-21, commit 86fca69, 76.8 minutes on 8 cores with HOME empty, SIGNOFF OPEN; the run of commit 9682c40 before it gave the same figures); none is from the model (not built yet)
 or from an extracted layout. The worst over the corners tt 1.8 V 27 C, ss 1.71 V 0 C, ss 1.71 V 70 C and
 ff 1.89 V 70 C unless the row says otherwise; the whole table, collected from that run by tools/results.py,
 is `docs/results.md`, and `signoff/pending` lists every row, cell and fault not met or not built.

@@ -357,3 +357,9 @@ quarters of it. On a 2-core machine it would take about 4.8 hours, beyond CI's t
 R12 aim of 2 s of CPU a running clock (now about 5 s: 220 to 236 points a clock, 62 of them in the 4 ns of
 the StrongARM's regeneration, which chgtol 1e-14 needs to decide right; the rest at the eight phase edges),
 or fewer runs of the whole macro. Open (R12, signoff/pending: cpu-budget).
+
+The same, in `bash .ci/run` on a clean clone of commit 86fca69 (2026-12-21, started 16:51 UTC, 8 cores, HOME
+empty; the timing run there measures only the edges its breakpoints use, and the record's breakpoints are the
+same instants): 76.8 minutes in all (4,609 s; `signoff run` 4,559 s), SIGNOFF OPEN, exit 0, every figure as in
+the run of 9682c40 (docs/results.md); the top bench took 113.4 CPU-minutes at tt, 108.4 at ss 0 C, 104.8 at
+ss 70 C and 109.4 at ff 70 C, 436 in all; the whole run about 575 CPU-minutes, against the 200 aimed at.
