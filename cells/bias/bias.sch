@@ -15,12 +15,12 @@ C {opin.sym} -400 -80 0 0 {name=p7 lab=VCP}
 C {opin.sym} -400 -60 0 0 {name=p8 lab=VBP}
 C {opin.sym} -400 -40 0 0 {name=p9 lab=VCM}
 C {opin.sym} -400 -20 0 0 {name=p10 lab=BIAS_OK}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MI1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MI1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {PD inverter, standard Vt for leakage} 90 -10 0 0 0.2 0.2 {}
+T {PD inverter; hvt: it holds VDD off in power-down (a standard-Vt W=1 leaks 27 nA at ff 70 C)} 90 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MI2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l5 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} -20 220 0 0 {name=l6 sig_type=std_logic lab=PD}
@@ -181,12 +181,12 @@ C {lab_pin.sym} 1780 880 0 0 {name=l106 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1820 910 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 880 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {BIAS_OK second inverter} 1890 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1100 0 0 {name=MK5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 1100 0 0 {name=MK5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1820 1130 0 1 {name=l109 sig_type=std_logic lab=BIAS_OK}
 C {lab_pin.sym} 1780 1100 0 0 {name=l110 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 1820 1070 0 1 {name=l111 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 1100 0 1 {name=l112 sig_type=std_logic lab=VDD}
-T {BIAS_OK driver} 1890 1090 0 0 0.2 0.2 {}
+T {BIAS_OK driver; hvt: off in power-down, where a standard-Vt W=2 leaks 45 nA at ff 70 C} 1890 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1320 0 0 {name=MK6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1290 0 1 {name=l113 sig_type=std_logic lab=BIAS_OK}
 C {lab_pin.sym} 1780 1320 0 0 {name=l114 sig_type=std_logic lab=Z}
@@ -217,12 +217,12 @@ C {lab_pin.sym} 2380 440 0 0 {name=l130 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 2420 410 0 1 {name=l131 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 440 0 1 {name=l132 sig_type=std_logic lab=VDD}
 T {power-down: VCP to VDD} 2490 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 660 0 0 {name=MVT L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2400 660 0 0 {name=MVT L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2420 690 0 1 {name=l133 sig_type=std_logic lab=RT}
 C {lab_pin.sym} 2380 660 0 0 {name=l134 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 2420 630 0 1 {name=l135 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 660 0 1 {name=l136 sig_type=std_logic lab=VDD}
-T {VCM divider top switch, ~0.4 kOhm on, off in power-down} 2490 650 0 0 0.2 0.2 {}
+T {VCM divider top switch, ~0.7 kOhm on (both halves of the divider see the same switch drop to within 0.5 mV); hvt: off in power-down, where a standard-Vt W=8 leaks 168 nA at ff 70 C} 2490 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2400 880 0 0 {name=RT1 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 910 0 1 {name=l137 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 2400 850 0 1 {name=l138 sig_type=std_logic lab=RT}

@@ -32,8 +32,8 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=DN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=D}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {DN = not D for the P-side DAC pull-up} 90 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=Mipd L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {DN = not D for the P-side DAC pull-up; hvt p (off in power-down on one side)} 90 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 220 0 0 {name=Mipd L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 250 0 1 {name=l5 sig_type=std_logic lab=DN}
 C {lab_pin.sym} -20 220 0 0 {name=l6 sig_type=std_logic lab=D}
 C {lab_pin.sym} 20 190 0 1 {name=l7 sig_type=std_logic lab=VDD}
@@ -44,8 +44,8 @@ C {lab_pin.sym} 20 410 0 1 {name=l9 sig_type=std_logic lab=DBN}
 C {lab_pin.sym} -20 440 0 0 {name=l10 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 20 470 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 440 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {DBN = not DB for the N-side DAC pull-up} 90 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=Mipdb L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {DBN = not DB for the N-side DAC pull-up; hvt p (off in power-down on one side)} 90 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 660 0 0 {name=Mipdb L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l13 sig_type=std_logic lab=DBN}
 C {lab_pin.sym} -20 660 0 0 {name=l14 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 20 630 0 1 {name=l15 sig_type=std_logic lab=VDD}
@@ -56,8 +56,8 @@ C {lab_pin.sym} 20 850 0 1 {name=l17 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} -20 880 0 0 {name=l18 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 20 910 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 880 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {RSTB for the reset gates} 90 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=Mipr L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {RSTB for the reset gates; hvt p: off in power-down (RST high), where a standard-Vt W=1.3 leaks 35 nA at ff 70 C} 90 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1100 0 0 {name=Mipr L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 1 {name=l21 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} -20 1100 0 0 {name=l22 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 20 1070 0 1 {name=l23 sig_type=std_logic lab=VDD}
@@ -115,12 +115,12 @@ C {lab_pin.sym} 580 1540 0 0 {name=l54 sig_type=std_logic lab=P1DB}
 C {lab_pin.sym} 620 1510 0 1 {name=l55 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 620 1540 0 1 {name=l56 sig_type=std_logic lab=VDD}
 T {p half: twice the n width, L 0.35 is the lvt minimum} 690 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MdPu L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 0 0 0 {name=MdPu L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l57 sig_type=std_logic lab=BDP}
 C {lab_pin.sym} 1180 0 0 0 {name=l58 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1220 -30 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 0 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {rail switch: standard Vt for leakage; 1 k into 106 fF} 1290 -10 0 0 0.2 0.2 {}
+T {rail switch: hvt, one of the pair is off in power-down (standard Vt leaked 27 nA at ff 70 C); ~2 k into 106 fF, 0.2 ns} 1290 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 220 0 0 {name=MdPd L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 190 0 1 {name=l61 sig_type=std_logic lab=BDP}
 C {lab_pin.sym} 1180 220 0 0 {name=l62 sig_type=std_logic lab=DB}
@@ -209,12 +209,12 @@ C {lab_pin.sym} 2380 0 0 0 {name=l114 sig_type=std_logic lab=P1DB}
 C {lab_pin.sym} 2420 -30 0 1 {name=l115 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 2420 0 0 1 {name=l116 sig_type=std_logic lab=VDD}
 T {p half: twice the n width, L 0.35 is the lvt minimum} 2490 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 220 0 0 {name=MdNu L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2400 220 0 0 {name=MdNu L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2420 250 0 1 {name=l117 sig_type=std_logic lab=BDN}
 C {lab_pin.sym} 2380 220 0 0 {name=l118 sig_type=std_logic lab=DBN}
 C {lab_pin.sym} 2420 190 0 1 {name=l119 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 220 0 1 {name=l120 sig_type=std_logic lab=VDD}
-T {rail switch: standard Vt for leakage; 1 k into 106 fF} 2490 210 0 0 0.2 0.2 {}
+T {rail switch: hvt, one of the pair is off in power-down (standard Vt leaked 27 nA at ff 70 C); ~2 k into 106 fF, 0.2 ns} 2490 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 440 0 0 {name=MdNd L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 410 0 1 {name=l121 sig_type=std_logic lab=BDN}
 C {lab_pin.sym} 2380 440 0 0 {name=l122 sig_type=std_logic lab=D}
