@@ -94,4 +94,4 @@ project's sign-off command. Its last line is the verdict: **only `SIGNOFF PASS` 
 | `tools/results.py` | collects a sign-off run's figures and times into docs/results.md (which it generated) |
 | `signoff/` | the configuration, the locked limits (a copy) and the pending list |
 | `docs/` | design notes, the review table, block interfaces, results |
-| `doc/design_review.rst` | cases of the second review of the plan |
+| `docs/second-review.md` | cases of the second review of the plan |
