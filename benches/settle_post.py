@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Post-processing of benches/settle.sp: settle_ns of clock 6's transfer to 0.05% of its step.
 
-Phase 2 starts where P2 crosses VDD/2 rising and ends where it falls; the step runs from v1 at the start
-to v1 at the end of phase 2, and settle_ns is the time from the start until v1 stays within 0.05% of
-the step about its final value.
+Phase 2 starts where P2 crosses VDD/2 rising and ends where it falls. The bench holds clock 6's phase 2
+for 3 us, so v1 at its end is the settled final value (a slow tail would move it; the phase's normal
+250 ns end could not show one). The step runs from v1 at the start to that final value, and settle_ns is
+the time from the start until v1 stays within 0.05% of the step about it. A phase 2 shorter than
+LONG_PHASE is refused.
 """
 import os
 import sys
@@ -15,6 +17,7 @@ import numpy as np  # noqa: E402
 from sharne import settle, wave  # noqa: E402
 
 TOLERANCE = 5e-4
+LONG_PHASE = 2e-6
 
 
 def measure(path, vdd):
@@ -28,6 +31,9 @@ def measure(path, vdd):
     if after.size != 1:
         raise wave.BadData(f"expected phase 2 to end once in the window, found {after.size} ends")
     start, end = time[rises[0] + 1], time[after[0]]
+    if end - start < LONG_PHASE:
+        raise wave.BadData(f"phase 2 lasted {(end - start) * 1e9:.0f} ns: the final value needs one of at least "
+                           f"{LONG_PHASE * 1e9:.0f} ns")
     seconds, step = settle.settle_time(time, v1, start, end, TOLERANCE)
     return seconds, step
 

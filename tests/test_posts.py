@@ -84,9 +84,9 @@ def test_ringdown_post_known_answer(tmp_path):
 def test_settle_post_known_answer(tmp_path):
     post = load("settle_post")
     vdd = 1.8
-    time = np.arange(3.0e-6, 3.52e-6, 0.2e-9)
-    p2 = np.where((time > 3.255e-6) & (time < 3.495e-6), vdd, 0.0)
-    start = 3.255e-6
+    time = np.arange(3.0e-6, 6.27e-6, 0.2e-9)
+    start, end = 3.255e-6, 6.245e-6                          # the bench's long phase 2
+    p2 = np.where((time > start) & (time < end), vdd, 0.0)
     v1 = np.where(time < start, 0.4, -0.6 + 1.0 * np.exp(-(time - start) / 10e-9))
     path = tmp_path / "settle.txt"
     write(path, time, [v1, p2])
@@ -96,6 +96,32 @@ def test_settle_post_known_answer(tmp_path):
     write(path, time, [v1, np.zeros_like(time)])            # no phase 2 in the record
     with pytest.raises(wave.BadData):
         post.measure(path, vdd)
+    short = np.where((time > start) & (time < 3.495e-6), vdd, 0.0)
+    write(path, time, [v1, short])                          # a normal 240 ns phase 2: no final value
+    with pytest.raises(wave.BadData):
+        post.measure(path, vdd)
+
+
+def test_settle_post_sees_a_slow_tail(tmp_path):
+    post = load("settle_post")
+    vdd = 1.8
+    time = np.arange(3.0e-6, 6.27e-6, 0.2e-9)
+    start, end = 3.255e-6, 6.245e-6
+    p2 = np.where((time > start) & (time < end), vdd, 0.0)
+    x = np.maximum(time - start, 0.0)
+    path = tmp_path / "settle.txt"
+    # 0.2% of the step in a 1 us tail: within 0.05% of the long phase's end only after about 1.2 us
+    v1 = np.where(time < start, 0.0, 1.0 - 0.998 * np.exp(-x / 10e-9) - 0.002 * np.exp(-x / 1e-6))
+    write(path, time, [v1, p2])
+    seconds, _ = post.measure(path, vdd)
+    tail_end = 0.002 * np.exp(-(end - start) / 1e-6)
+    expected = -1e-6 * np.log((5e-4 * (1 - tail_end) + tail_end) / 0.002)
+    assert seconds == pytest.approx(expected, abs=5e-9) and seconds > 1.1e-6
+    # 0.3% in a 300 ns tail: 300 ns * ln 6 = 538 ns, where the phase's own end would have said met
+    v1 = np.where(time < start, 0.0, 1.0 - 0.997 * np.exp(-x / 10e-9) - 0.003 * np.exp(-x / 300e-9))
+    write(path, time, [v1, p2])
+    seconds, _ = post.measure(path, vdd)
+    assert seconds == pytest.approx(300e-9 * np.log(6), abs=5e-9)
 
 
 # ---- the top bench: its record and its decisions together (benches/top.py, evaluate) ----
@@ -191,3 +217,15 @@ def test_top_timing_instants():
     assert marks[0] == pytest.approx(8.85e-9) and marks[1] == pytest.approx(9.45e-9)
     assert marks[2] == pytest.approx(258.69e-9) and marks[3] == pytest.approx(259.29e-9)
     assert marks[4] == pytest.approx(271.2e-9) and marks[-1] == pytest.approx(271.2e-9 + 11 * 0.3e-9)
+
+
+def test_top_progress_reads_the_last_reference_value(tmp_path):
+    top = load("top")
+    log = tmp_path / "run.log"
+    log.write_text("Initial Transient Solution\n\r Reference value :  1.00000e-06\r Reference value :  2.50000e-05\r")
+    assert top.simulated_time(str(log)) == pytest.approx(2.5e-5)
+    log.write_text("Initial Transient Solution\nno progress yet\n")
+    assert top.simulated_time(str(log)) is None
+    log.write_text("\r Reference value :  garbled")
+    assert top.simulated_time(str(log)) is None
+    assert top.simulated_time(str(tmp_path / "absent.log")) is None
