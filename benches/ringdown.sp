@@ -3,8 +3,8 @@ Sharne ringdown: the resonator open loop, one DAC kick at each of the nine codes
 * one clock whose phase 2 kicks cell 1 through the DAC (d = +1), then 40 clocks of free ring-down (a fit
 * of 40 gives r and f0 within 1e-5 of a fit of 64 on the same record: docs/design-notes.md, note 3).
 * The input is at VCM through 1 kOhm a side (u = 0). The resonator alone: its eight phase lines come from
-* the bench with clkgen's timing at typical (9 ns gap, delayed phases falling 3 ns later), 1 ns edges,
-* through 50 Ohm; VCM and the OTA bias come from the bias block on the 10 uA bench current.
+* clkgen on the bench's clock, so they carry the corner's own gaps and delays; VCM and the OTA bias come
+* from the bias block on the 10 uA bench current.
 * benches/ringdown_post.py fits v1[n] = c1 v1[n-1] + c2 v1[n-2] + c0 a code and prints
 * cf_error_pct_fs (worst of nine) and pole_radius_min (least of nine).
 
@@ -18,23 +18,11 @@ Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Ibias VDD IBIAS 10u
 Vpd PD 0 0
-.param rph=50
-Vp1 p1s 0 PULSE(0 {vdd} 4.5n 1n 1n 240n 500n)
-Vp1b p1bs 0 PULSE({vdd} 0 4.5n 1n 1n 240n 500n)
-Vp1d p1ds 0 PULSE(0 {vdd} 4.5n 1n 1n 243n 500n)
-Vp1db p1dbs 0 PULSE({vdd} 0 4.5n 1n 1n 243n 500n)
-Vp2 p2s 0 PULSE(0 {vdd} 254.5n 1n 1n 240n 500n)
-Vp2b p2bs 0 PULSE({vdd} 0 254.5n 1n 1n 240n 500n)
-Vp2d p2ds 0 PULSE(0 {vdd} 254.5n 1n 1n 243n 500n)
-Vp2db p2dbs 0 PULSE({vdd} 0 254.5n 1n 1n 243n 500n)
-Rp1 p1s P1 {rph}
-Rp1b p1bs P1B {rph}
-Rp1d p1ds P1D {rph}
-Rp1db p1dbs P1DB {rph}
-Rp2 p2s P2 {rph}
-Rp2b p2bs P2B {rph}
-Rp2d p2ds P2D {rph}
-Rp2db p2dbs P2DB {rph}
+* the eight phase lines from clkgen on a 1 ns-edged 2 MHz clock through 100 Ohm, as in the macro: the
+* non-overlap gap and the delayed phases move with the corner (2.5 to 4 ns) as they do in the loop
+Vclk clks 0 PULSE(0 {vdd} 0 1n 1n 249n 500n)
+Rclk clks CLK 100
+xclk VDD VSS CLK P1 P1B P2 P2B P1D P1DB P2D P2DB clkgen
 
 xbias VDD VSS IBIAS PD VBN VCN VCP VBP VCM BIAS_OK bias
 
