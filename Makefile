@@ -7,11 +7,11 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := clkgen bias ota comparator tune_array sc1 sc2
+CELLS := clkgen bias ota comparator tune_array sc1 sc2 vcmbuf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CODE ?= 4
 
-.PHONY: all netlists test main signoff top-long clean
+.PHONY: all netlists test main tools signoff top-long clean
 all: netlists ctrl
 
 netlists: $(NETLISTS)
@@ -25,11 +25,20 @@ build/xschem/%.spice: cells/$$*/$$*.sch
 
 include rtl/ctrl.mk
 
-test: all ctrl-test
+test: tools all ctrl-test
 	python3 -m pytest -q tests
 
-main: all
-	python3 benches/top.py --code $(CODE) --corner tt --png build/top/spectrum_code$(CODE).png
+# the tools the views, tests and main job run; the Python packages they import are installed if absent
+TOOLS := ngspice xschem yosys iverilog vvp python3
+tools:
+	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+	@test -d $(PDK_ROOT)/sky130A || { echo "missing kit: $(PDK_ROOT)/sky130A"; exit 1; }
+	@python3 -c 'import numpy, matplotlib, pytest' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check numpy matplotlib pytest
+	@python3 -c 'import numpy, matplotlib, pytest' || { echo "numpy, matplotlib and pytest could not be installed"; exit 1; }
+
+main: tools all
+	@echo "main: the transistor-level modulator at tt, CODE=$(CODE): about 13 minutes of one core; a line a minute"
+	python3 benches/top.py --code $(CODE) --corner tt --progress --png build/top/spectrum_code$(CODE).png
 
 signoff: all
 	signoff run signoff/sharne.toml

@@ -106,21 +106,56 @@ def deck_text(code, vdd, header, netlist, ctrl, stop, saves, write, timing=None)
                            clkstart=f"{clock_start():.4e}", pdfall=PD_FALL, pdfall2=PD_FALL + 1e-9)
 
 
-def ngspice(deck_path, text, minutes):
+PROGRESS_EVERY = 60.0      # seconds between progress lines of a run (--progress)
+
+
+def simulated_time(log):
+    """The simulated time ngspice last reported in its batch log ("Reference value : t"), or None."""
+    try:
+        with open(log, "rb") as handle:
+            handle.seek(0, os.SEEK_END)
+            handle.seek(max(0, handle.tell() - 4096))
+            tail = handle.read().decode("ascii", "replace")
+    except OSError:
+        return None
+    marks = tail.replace("\r", "\n").split("Reference value :")
+    if len(marks) < 2:
+        return None
+    try:
+        return float(marks[-1].split()[0])
+    except (IndexError, ValueError):
+        return None
+
+
+def ngspice(deck_path, text, minutes, progress=None):
     """Runs one deck in its folder; returns the CPU seconds ngspice took. A run longer than `minutes` is
-    killed and counts as failed."""
+    killed and counts as failed. progress = (label, stop time): a line every PROGRESS_EVERY seconds with the
+    simulated time that ngspice's log reports."""
     with open(deck_path, "w") as handle:
         handle.write(text)
     log = deck_path[:-3] + ".log"
+    done = threading.Event()
+
+    def report():
+        label, stop = progress
+        while not done.wait(PROGRESS_EVERY):
+            now = simulated_time(log)
+            if now is not None:
+                print(f"# {label}: {now * 1e6:.1f} of {stop * 1e6:.1f} us simulated", flush=True)
+
     with open(log, "w") as handle:
         proc = subprocess.Popen(["ngspice", "-b", deck_path], stdout=handle, stderr=subprocess.STDOUT,
                                 cwd=os.path.dirname(deck_path))
         timer = threading.Timer(minutes * 60, proc.kill)
         timer.start()
+        reporter = threading.Thread(target=report, daemon=True) if progress else None
+        if reporter:
+            reporter.start()
         try:
             _, status, usage = os.wait4(proc.pid, 0)
         finally:
             timer.cancel()
+            done.set()
         proc.returncode = code = os.waitstatus_to_exitcode(status)
     if code != 0:
         raise RuntimeError(f"ngspice exited {code}{' (killed after ' + str(minutes) + ' minutes)' if code < 0 else ''}; see {log}")
@@ -159,7 +194,7 @@ def corner_timing(folder, vdd, header, netlist, ctrl, minutes=10):
     return Timing(float(strobe.min()), edges), cpu
 
 
-def simulate(code, folder, vdd, header, netlist, ctrl, settle, length, timing, minutes=60):
+def simulate(code, folder, vdd, header, netlist, ctrl, settle, length, timing, minutes=60, progress=False):
     """Runs one code; returns the paths of its record and of its decision data, and its CPU seconds."""
     out = os.path.join(folder, f"top_code{code}.txt")
     dec = os.path.join(folder, f"top_code{code}_decisions.txt")
@@ -169,7 +204,8 @@ def simulate(code, folder, vdd, header, netlist, ctrl, settle, length, timing, m
     stop = (record.expected_first_clock() + settle + length + 1) * T
     try:
         cpu = ngspice(os.path.join(folder, f"top_code{code}.sp"),
-                      deck_text(code, vdd, header, netlist, ctrl, stop, RECORD_SAVES, write, timing), minutes)
+                      deck_text(code, vdd, header, netlist, ctrl, stop, RECORD_SAVES, write, timing), minutes,
+                      (f"code {code}", stop) if progress else None)
     except RuntimeError as err:
         raise RuntimeError(f"code {code}: {err}") from err
     return out, dec, cpu
@@ -202,16 +238,18 @@ def evaluate(code, paths, vdd, settle=SETTLE, length=RECORD):
     return verdict, "", rec.dout, decisions
 
 
-def own_views(corner, folder):
+def own_views(corner, folder, progress=False):
     process, vdd, temp = CORNERS[corner]
     header = os.path.join(folder, "header.spice")
     with open(header, "w") as handle:
         handle.write(f"* {corner}\n.lib {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.tech/combined/sky130.lib.spice {process}\n"
                      f".temp {temp}\n.param vdd={vdd}\n")
     # ngspice's start-up file in the run folder, as the sign-off tool gives its runs: the kit's compatibility
-    # mode (instance sizes as HSPICE reads them), no model check on load, no progress lines, one thread
+    # mode (instance sizes as HSPICE reads them), no model check on load, one thread, and no progress lines
+    # unless asked for (the main job's --progress reads them from the log)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n")
+        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\n" + ("" if progress else "set norefvalue\n")
+                     + "set num_threads=1\n")
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
         for cell in CELLS:
@@ -222,7 +260,7 @@ def own_views(corner, folder):
     return vdd, header, netlist
 
 
-def run_views(name, corner):
+def run_views(name, corner, progress=False):
     """(folder, vdd, header, netlist): the sign-off tool's under a command bench, else this project's own
     views at the corner given by hand, in build/NAME/CORNER."""
     if os.environ.get("SIGNOFF_NETLIST"):
@@ -230,7 +268,7 @@ def run_views(name, corner):
                 os.environ["SIGNOFF_NETLIST"])
     folder = os.path.abspath(os.path.join(ROOT, "build", name, corner))
     os.makedirs(folder, exist_ok=True)
-    vdd, header, netlist = own_views(corner, folder)
+    vdd, header, netlist = own_views(corner, folder, progress)
     return folder, vdd, header, netlist
 
 
@@ -288,11 +326,18 @@ def main():
     parser.add_argument("--jobs", type=int, default=max(1, round((os.cpu_count() or 2) / 3)))
     parser.add_argument("--settle", type=int, default=SETTLE, help="clocks between READY and the record")
     parser.add_argument("--record", type=int, default=RECORD, help="clocks recorded")
+    parser.add_argument("--progress", action="store_true", help="a line a minute with each run's simulated time")
     args = parser.parse_args()
+    if args.png:
+        try:
+            import matplotlib  # noqa: F401  (checked before the hour of simulation, not after it)
+        except ImportError:
+            print("top: --png needs matplotlib (python3 -m pip install matplotlib)", file=sys.stderr)
+            return 1
     chosen = args.code if args.code else list(design.CODES)
     for code in chosen:
         design.check_code(code)
-    folder, vdd, header, netlist = run_views("top", args.corner)
+    folder, vdd, header, netlist = run_views("top", args.corner, args.progress)
     ctrl = cosim_view(folder)
     try:
         timing, cpu = corner_timing(folder, vdd, header, netlist, ctrl)
@@ -304,7 +349,7 @@ def main():
           + f" (that run: {cpu:.0f} s of CPU)", flush=True)
     with concurrent.futures.ThreadPoolExecutor(max(1, args.jobs)) as pool:
         jobs = {code: pool.submit(simulate, code, folder, vdd, header, netlist, ctrl, args.settle, args.record,
-                                  timing) for code in chosen}
+                                  timing, progress=args.progress) for code in chosen}
     passed, failed_runs, last_bits, total_cpu = 0, [], None, cpu
     for code in chosen:
         try:
