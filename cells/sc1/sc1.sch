@@ -4,7 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {sc1: each device's size and its reason stand beside it.} -400 -260 0 0 0.4 0.4 {}
+T {sc1: each device's size and its reason stand beside it.} -400 -560 0 0 0.4 0.4 {}
+T {Cell 1's input and DAC branches, drawn as bottom-plate sampling: P side above, N side below (the same circuit, P and N swapped).
+Cf1, Cr1, Cx21 and the tuning bank sit in tune_array between the same nodes (Cf1 from VGP to V1P).
+Phase 1: the top plate TOP1P is held at VCM (MtPc) and released first; then, in phase 1d, Cin's bottom plate samples the input (MiP1)
+and Cdac's bottom plate is cleared to VCM (MdP1). Phase 2: the top plate goes to the virtual ground VGP (MtPg), Cin's bottom plate
+to VCM (MiP2: +k u), and after the decision Cdac's bottom plate to a rail (MdPu on D, MdPd on DB: the DAC).
+RST shorts Cf1 (MrP), so the integrator resets to its input common mode.
+Every switch but the rail switches and MtPg is a transmission gate, n half drawn on top, p half below;
+the p half of every one is twice the n width, L 0.35 (the lvt minimum). Sizes are W/L in um.} -400 -500 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -160 0 0 {name=p3 lab=VCM}
@@ -27,227 +35,307 @@ C {ipin.sym} -400 160 0 0 {name=p19 lab=P1D}
 C {ipin.sym} -400 180 0 0 {name=p20 lab=P1DB}
 C {ipin.sym} -400 200 0 0 {name=p21 lab=P2D}
 C {ipin.sym} -400 220 0 0 {name=p22 lab=P2DB}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mid L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=DN}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=D}
-C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {DN = not D for the P-side DAC pull-up; hvt p (off in power-down on one side)} 90 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 220 0 0 {name=Mipd L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 20 250 0 1 {name=l5 sig_type=std_logic lab=DN}
-C {lab_pin.sym} -20 220 0 0 {name=l6 sig_type=std_logic lab=D}
-C {lab_pin.sym} 20 190 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 220 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {p twice n} 90 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=Midb L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 410 0 1 {name=l9 sig_type=std_logic lab=DBN}
-C {lab_pin.sym} -20 440 0 0 {name=l10 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 20 470 0 1 {name=l11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 440 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {DBN = not DB for the N-side DAC pull-up; hvt p (off in power-down on one side)} 90 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 660 0 0 {name=Mipdb L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 20 690 0 1 {name=l13 sig_type=std_logic lab=DBN}
-C {lab_pin.sym} -20 660 0 0 {name=l14 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 20 630 0 1 {name=l15 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 660 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {p twice n} 90 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=Mir L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 850 0 1 {name=l17 sig_type=std_logic lab=RSTB}
-C {lab_pin.sym} -20 880 0 0 {name=l18 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 20 910 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 880 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {RSTB for the reset gates; hvt p: off in power-down (RST high), where a standard-Vt W=1.3 leaks 35 nA at ff 70 C} 90 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1100 0 0 {name=Mipr L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 20 1130 0 1 {name=l21 sig_type=std_logic lab=RSTB}
-C {lab_pin.sym} -20 1100 0 0 {name=l22 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 20 1070 0 1 {name=l23 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1100 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {p twice n} 90 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1320 0 0 {name=CinP0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1290 0 1 {name=l25 sig_type=std_logic lab=TOP1P}
-C {lab_pin.sym} 0 1350 0 1 {name=l26 sig_type=std_logic lab=BIP}
-T {CinP = 2 units (106 fF): k = Cin/Cf1 = 1/12 keeps the peak state at 0.29 FS} 90 1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1540 0 0 {name=CinP1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1510 0 1 {name=l27 sig_type=std_logic lab=TOP1P}
-C {lab_pin.sym} 0 1570 0 1 {name=l28 sig_type=std_logic lab=BIP}
-T {own instance: own mismatch draw} 90 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MiP1n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l29 sig_type=std_logic lab=BIP}
-C {lab_pin.sym} 580 0 0 0 {name=l30 sig_type=std_logic lab=P1D}
-C {lab_pin.sym} 620 30 0 1 {name=l31 sig_type=std_logic lab=VINP}
-C {lab_pin.sym} 620 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {u sampled in phase 1d: lvt gate, 1.5 k worst with the 1 k source, tau 0.3 ns} 690 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 220 0 0 {name=MiP1p L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 250 0 1 {name=l33 sig_type=std_logic lab=BIP}
-C {lab_pin.sym} 580 220 0 0 {name=l34 sig_type=std_logic lab=P1DB}
-C {lab_pin.sym} 620 190 0 1 {name=l35 sig_type=std_logic lab=VINP}
-C {lab_pin.sym} 620 220 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {p half: twice the n width, L 0.35 is the lvt minimum} 690 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 440 0 0 {name=MiP2n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 410 0 1 {name=l37 sig_type=std_logic lab=BIP}
-C {lab_pin.sym} 580 440 0 0 {name=l38 sig_type=std_logic lab=P2D}
-C {lab_pin.sym} 620 470 0 1 {name=l39 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 620 440 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {Cin bottom plate to VCM in phase 2: +k u} 690 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 660 0 0 {name=MiP2p L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 690 0 1 {name=l41 sig_type=std_logic lab=BIP}
-C {lab_pin.sym} 580 660 0 0 {name=l42 sig_type=std_logic lab=P2DB}
-C {lab_pin.sym} 620 630 0 1 {name=l43 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 620 660 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {p half: twice the n width, L 0.35 is the lvt minimum} 690 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 880 0 0 {name=CdacP0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 850 0 1 {name=l45 sig_type=std_logic lab=TOP1P}
-C {lab_pin.sym} 600 910 0 1 {name=l46 sig_type=std_logic lab=BDP}
-T {CdacP = Cin: the DAC's full scale is the rails, +-VDD differential} 690 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1100 0 0 {name=CdacP1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 1070 0 1 {name=l47 sig_type=std_logic lab=TOP1P}
-C {lab_pin.sym} 600 1130 0 1 {name=l48 sig_type=std_logic lab=BDP}
-T {own instance: own mismatch draw} 690 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1320 0 0 {name=MdP1n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 1290 0 1 {name=l49 sig_type=std_logic lab=BDP}
-C {lab_pin.sym} 580 1320 0 0 {name=l50 sig_type=std_logic lab=P1D}
-C {lab_pin.sym} 620 1350 0 1 {name=l51 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 620 1320 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {DAC capacitor cleared to VCM in phase 1} 690 1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1540 0 0 {name=MdP1p L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 1570 0 1 {name=l53 sig_type=std_logic lab=BDP}
-C {lab_pin.sym} 580 1540 0 0 {name=l54 sig_type=std_logic lab=P1DB}
-C {lab_pin.sym} 620 1510 0 1 {name=l55 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 620 1540 0 1 {name=l56 sig_type=std_logic lab=VDD}
-T {p half: twice the n width, L 0.35 is the lvt minimum} 690 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 0 0 0 {name=MdPu L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 1 {name=l57 sig_type=std_logic lab=BDP}
-C {lab_pin.sym} 1180 0 0 0 {name=l58 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 1220 -30 0 1 {name=l59 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 0 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {rail switch: hvt, one of the pair is off in power-down (standard Vt leaked 27 nA at ff 70 C); ~2 k into 106 fF, 0.2 ns} 1290 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 220 0 0 {name=MdPd L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 190 0 1 {name=l61 sig_type=std_logic lab=BDP}
-C {lab_pin.sym} 1180 220 0 0 {name=l62 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 1220 250 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 220 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {rail switch to VSS after the decision} 1290 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 440 0 0 {name=MtPg L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 410 0 1 {name=l65 sig_type=std_logic lab=TOP1P}
-C {lab_pin.sym} 1180 440 0 0 {name=l66 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 1220 470 0 1 {name=l67 sig_type=std_logic lab=VGP}
-C {lab_pin.sym} 1220 440 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {virtual-ground switch (F6): 5 pF top node, 0.3 k at ss 0 C, tau 1.5 ns} 1290 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 660 0 0 {name=MtPcn L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 630 0 1 {name=l69 sig_type=std_logic lab=TOP1P}
-C {lab_pin.sym} 1180 660 0 0 {name=l70 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 1220 690 0 1 {name=l71 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1220 660 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {top node to VCM in phase 1, opens before 1d (bottom-plate sampling)} 1290 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 880 0 0 {name=MtPcp L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 910 0 1 {name=l73 sig_type=std_logic lab=TOP1P}
-C {lab_pin.sym} 1180 880 0 0 {name=l74 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} 1220 850 0 1 {name=l75 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1220 880 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {p half: twice the n width, L 0.35 is the lvt minimum} 1290 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1100 0 0 {name=MrPn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 1070 0 1 {name=l77 sig_type=std_logic lab=V1P}
-C {lab_pin.sym} 1180 1100 0 0 {name=l78 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 1220 1130 0 1 {name=l79 sig_type=std_logic lab=VGP}
-C {lab_pin.sym} 1220 1100 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {RST shorts Cf1: the integrator resets to its input common mode} 1290 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1320 0 0 {name=MrPp L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 1350 0 1 {name=l81 sig_type=std_logic lab=V1P}
-C {lab_pin.sym} 1180 1320 0 0 {name=l82 sig_type=std_logic lab=RSTB}
-C {lab_pin.sym} 1220 1290 0 1 {name=l83 sig_type=std_logic lab=VGP}
-C {lab_pin.sym} 1220 1320 0 1 {name=l84 sig_type=std_logic lab=VDD}
-T {p half: twice the n width, L 0.35 is the lvt minimum} 1290 1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1540 0 0 {name=CinN0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1510 0 1 {name=l85 sig_type=std_logic lab=TOP1N}
-C {lab_pin.sym} 1200 1570 0 1 {name=l86 sig_type=std_logic lab=BIN}
-T {CinN = 2 units (106 fF): k = Cin/Cf1 = 1/12 keeps the peak state at 0.29 FS} 1290 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=CinN1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 1 {name=l87 sig_type=std_logic lab=TOP1N}
-C {lab_pin.sym} 1800 30 0 1 {name=l88 sig_type=std_logic lab=BIN}
-T {own instance: own mismatch draw} 1890 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 220 0 0 {name=MiN1n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 190 0 1 {name=l89 sig_type=std_logic lab=BIN}
-C {lab_pin.sym} 1780 220 0 0 {name=l90 sig_type=std_logic lab=P1D}
-C {lab_pin.sym} 1820 250 0 1 {name=l91 sig_type=std_logic lab=VINN}
-C {lab_pin.sym} 1820 220 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {u sampled in phase 1d: lvt gate, 1.5 k worst with the 1 k source, tau 0.3 ns} 1890 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 440 0 0 {name=MiN1p L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 470 0 1 {name=l93 sig_type=std_logic lab=BIN}
-C {lab_pin.sym} 1780 440 0 0 {name=l94 sig_type=std_logic lab=P1DB}
-C {lab_pin.sym} 1820 410 0 1 {name=l95 sig_type=std_logic lab=VINN}
-C {lab_pin.sym} 1820 440 0 1 {name=l96 sig_type=std_logic lab=VDD}
-T {p half: twice the n width, L 0.35 is the lvt minimum} 1890 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 660 0 0 {name=MiN2n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 630 0 1 {name=l97 sig_type=std_logic lab=BIN}
-C {lab_pin.sym} 1780 660 0 0 {name=l98 sig_type=std_logic lab=P2D}
-C {lab_pin.sym} 1820 690 0 1 {name=l99 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1820 660 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {Cin bottom plate to VCM in phase 2: +k u} 1890 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 880 0 0 {name=MiN2p L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 910 0 1 {name=l101 sig_type=std_logic lab=BIN}
-C {lab_pin.sym} 1780 880 0 0 {name=l102 sig_type=std_logic lab=P2DB}
-C {lab_pin.sym} 1820 850 0 1 {name=l103 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1820 880 0 1 {name=l104 sig_type=std_logic lab=VDD}
-T {p half: twice the n width, L 0.35 is the lvt minimum} 1890 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1100 0 0 {name=CdacN0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 1070 0 1 {name=l105 sig_type=std_logic lab=TOP1N}
-C {lab_pin.sym} 1800 1130 0 1 {name=l106 sig_type=std_logic lab=BDN}
-T {CdacN = Cin: the DAC's full scale is the rails, +-VDD differential} 1890 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1320 0 0 {name=CdacN1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 1290 0 1 {name=l107 sig_type=std_logic lab=TOP1N}
-C {lab_pin.sym} 1800 1350 0 1 {name=l108 sig_type=std_logic lab=BDN}
-T {own instance: own mismatch draw} 1890 1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1540 0 0 {name=MdN1n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 1510 0 1 {name=l109 sig_type=std_logic lab=BDN}
-C {lab_pin.sym} 1780 1540 0 0 {name=l110 sig_type=std_logic lab=P1D}
-C {lab_pin.sym} 1820 1570 0 1 {name=l111 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1820 1540 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {DAC capacitor cleared to VCM in phase 1} 1890 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MdN1p L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 30 0 1 {name=l113 sig_type=std_logic lab=BDN}
-C {lab_pin.sym} 2380 0 0 0 {name=l114 sig_type=std_logic lab=P1DB}
-C {lab_pin.sym} 2420 -30 0 1 {name=l115 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 2420 0 0 1 {name=l116 sig_type=std_logic lab=VDD}
-T {p half: twice the n width, L 0.35 is the lvt minimum} 2490 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2400 220 0 0 {name=MdNu L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 2420 250 0 1 {name=l117 sig_type=std_logic lab=BDN}
-C {lab_pin.sym} 2380 220 0 0 {name=l118 sig_type=std_logic lab=DBN}
-C {lab_pin.sym} 2420 190 0 1 {name=l119 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2420 220 0 1 {name=l120 sig_type=std_logic lab=VDD}
-T {rail switch: hvt, one of the pair is off in power-down (standard Vt leaked 27 nA at ff 70 C); ~2 k into 106 fF, 0.2 ns} 2490 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 440 0 0 {name=MdNd L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 410 0 1 {name=l121 sig_type=std_logic lab=BDN}
-C {lab_pin.sym} 2380 440 0 0 {name=l122 sig_type=std_logic lab=D}
-C {lab_pin.sym} 2420 470 0 1 {name=l123 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2420 440 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {rail switch to VSS after the decision} 2490 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 660 0 0 {name=MtNg L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 630 0 1 {name=l125 sig_type=std_logic lab=TOP1N}
-C {lab_pin.sym} 2380 660 0 0 {name=l126 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 2420 690 0 1 {name=l127 sig_type=std_logic lab=VGN}
-C {lab_pin.sym} 2420 660 0 1 {name=l128 sig_type=std_logic lab=VSS}
-T {virtual-ground switch (F6): 5 pF top node, 0.3 k at ss 0 C, tau 1.5 ns} 2490 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 880 0 0 {name=MtNcn L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 850 0 1 {name=l129 sig_type=std_logic lab=TOP1N}
-C {lab_pin.sym} 2380 880 0 0 {name=l130 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 2420 910 0 1 {name=l131 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 2420 880 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {top node to VCM in phase 1, opens before 1d (bottom-plate sampling)} 2490 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1100 0 0 {name=MtNcp L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 1130 0 1 {name=l133 sig_type=std_logic lab=TOP1N}
-C {lab_pin.sym} 2380 1100 0 0 {name=l134 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} 2420 1070 0 1 {name=l135 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 2420 1100 0 1 {name=l136 sig_type=std_logic lab=VDD}
-T {p half: twice the n width, L 0.35 is the lvt minimum} 2490 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1320 0 0 {name=MrNn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 1290 0 1 {name=l137 sig_type=std_logic lab=V1N}
-C {lab_pin.sym} 2380 1320 0 0 {name=l138 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 2420 1350 0 1 {name=l139 sig_type=std_logic lab=VGN}
-C {lab_pin.sym} 2420 1320 0 1 {name=l140 sig_type=std_logic lab=VSS}
-T {RST shorts Cf1: the integrator resets to its input common mode} 2490 1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1540 0 0 {name=MrNp L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 1570 0 1 {name=l141 sig_type=std_logic lab=V1N}
-C {lab_pin.sym} 2380 1540 0 0 {name=l142 sig_type=std_logic lab=RSTB}
-C {lab_pin.sym} 2420 1510 0 1 {name=l143 sig_type=std_logic lab=VGN}
-C {lab_pin.sym} 2420 1540 0 1 {name=l144 sig_type=std_logic lab=VDD}
-T {p half: twice the n width, L 0.35 is the lvt minimum} 2490 1530 0 0 0.2 0.2 {}
+
+T {P side} 400 -280 0 0 0.3 0.3 {}
+T {Cin's branch: input switch MiP1 (phase 1d) and VCM switch MiP2 (phase 2) on the bottom plate BIP;
+top-plate switches MtPg (to VGP, phase 2) and MtPc (to VCM, phase 1) on TOP1P; reset switch MrP across Cf1} 400 -220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 0 0 0 {name=l1 sig_type=std_logic lab=VINP}
+N 400 0 510 0 {lab=VINP}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 540 -20 1 0 {name=MiP1n L=0.15 W=1 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 540 80 3 0 {name=MiP1p L=0.35 W=2 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
+T {MiP1n 1/0.15} 550 -55 0 0 0.15 0.15 {}
+T {MiP1p 2/0.35} 550 90 0 0 0.15 0.15 {}
+N 510 0 510 60 {lab=VINP}
+N 570 0 570 60 {lab=BIP}
+C {lab_pin.sym} 540 -40 0 0 {name=l2 sig_type=std_logic lab=P1D}
+C {lab_pin.sym} 540 100 0 0 {name=l3 sig_type=std_logic lab=P1DB}
+N 570 0 610 0 {lab=BIP}
+C {lab_wire.sym} 610 0 0 1 {name=l4 sig_type=std_logic lab=BIP}
+N 610 0 660 0 {lab=BIP}
+N 660 0 660 120 {lab=BIP}
+T {MiP1n, MiP1p: u sampled in phase 1d: lvt gate, 1.5 k worst
+with the 1 k source, tau 0.3 ns (MiP1p: p half: twice the n width,
+L 0.35 is the lvt minimum)} 20 -30 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 240 0 0 {name=l5 sig_type=std_logic lab=VCM}
+N 400 240 510 240 {lab=VCM}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 540 220 1 0 {name=MiP2n L=0.15 W=1 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 540 320 3 0 {name=MiP2p L=0.35 W=2 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
+T {MiP2n 1/0.15} 550 185 0 0 0.15 0.15 {}
+T {MiP2p 2/0.35} 550 330 0 0 0.15 0.15 {}
+N 510 240 510 300 {lab=VCM}
+N 570 240 570 300 {lab=BIP}
+C {lab_pin.sym} 540 200 0 0 {name=l6 sig_type=std_logic lab=P2D}
+C {lab_pin.sym} 540 340 0 0 {name=l7 sig_type=std_logic lab=P2DB}
+N 570 240 660 240 {lab=BIP}
+N 660 120 660 240 {lab=BIP}
+T {MiP2n, MiP2p: Cin bottom plate to VCM in phase 2: +k u
+(MiP2p: p half: twice the n width, L 0.35 is the lvt minimum)} 20 230 0 0 0.2 0.2 {}
+N 660 120 730 120 {lab=BIP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 100 1 0 {name=CinP0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 140 1 0 {name=CinP1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X hide_texts=true}
+N 730 100 730 120 {lab=BIP}
+N 730 120 730 140 {lab=BIP}
+N 790 100 790 120 {lab=TOP1P}
+N 790 120 790 140 {lab=TOP1P}
+N 790 120 880 120 {lab=TOP1P}
+T {CinP0, CinP1 (5 x 5 um each): CinP = 2 units
+(106 fF): k = Cin/Cf1 = 1/12 keeps the peak
+state at 0.29 FS; each its own instance:
+own mismatch draw} 672 20 0 0 0.15 0.15 {}
+C {lab_pin.sym} 880 -60 3 1 {name=l8 sig_type=std_logic lab=TOP1P}
+N 880 -60 880 0 {lab=TOP1P}
+N 880 0 880 120 {lab=TOP1P}
+N 880 120 880 240 {lab=TOP1P}
+N 880 240 880 580 {lab=TOP1P}
+N 880 0 970 0 {lab=TOP1P}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1000 -20 3 1 {name=MtPg L=0.15 W=8 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+T {MtPg 8/0.15} 1010 -55 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1000 -40 0 0 {name=l9 sig_type=std_logic lab=P2}
+N 1030 0 1120 0 {lab=VGP}
+C {lab_pin.sym} 1120 -60 3 1 {name=l10 sig_type=std_logic lab=VGP}
+N 1120 -60 1120 0 {lab=VGP}
+N 1120 0 1210 0 {lab=VGP}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1240 -20 1 0 {name=MrPn L=0.15 W=1 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1240 80 3 0 {name=MrPp L=0.35 W=2 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
+T {MrPn 1/0.15} 1250 -55 0 0 0.15 0.15 {}
+T {MrPp 2/0.35} 1250 90 0 0 0.15 0.15 {}
+N 1210 0 1210 60 {lab=VGP}
+N 1270 0 1270 60 {lab=V1P}
+C {lab_pin.sym} 1240 -40 0 0 {name=l11 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1240 100 0 0 {name=l12 sig_type=std_logic lab=RSTB}
+N 1270 0 1360 0 {lab=V1P}
+C {lab_pin.sym} 1360 0 0 1 {name=l13 sig_type=std_logic lab=V1P}
+T {MrPn, MrPp: RST shorts Cf1: the integrator resets to its input
+common mode (MrPp: p half: twice the n width, L 0.35 is the lvt minimum)} 1460 -60 0 0 0.2 0.2 {}
+T {MtPg: virtual-ground switch (F6): 5 pF top node, 0.3 k at ss 0 C,
+tau 1.5 ns} 1460 -10 0 0 0.2 0.2 {}
+N 880 240 970 240 {lab=TOP1P}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1000 220 3 1 {name=MtPcn L=0.15 W=4 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1000 320 1 1 {name=MtPcp L=0.35 W=8 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
+T {MtPcn 4/0.15} 1010 185 0 0 0.15 0.15 {}
+T {MtPcp 8/0.35} 1010 330 0 0 0.15 0.15 {}
+N 970 240 970 300 {lab=TOP1P}
+N 1030 240 1030 300 {lab=VCM}
+C {lab_pin.sym} 1000 200 0 0 {name=l14 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 1000 340 0 0 {name=l15 sig_type=std_logic lab=P1B}
+N 1030 240 1120 240 {lab=VCM}
+C {lab_pin.sym} 1120 240 0 1 {name=l16 sig_type=std_logic lab=VCM}
+T {MtPcn, MtPcp: top node to VCM in phase 1, opens before 1d
+(bottom-plate sampling) (MtPcp: p half: twice the n width,
+L 0.35 is the lvt minimum)} 1200 230 0 0 0.2 0.2 {}
+
+T {Cdac's branch: VCM switch MdP1 (phase 1d) and the rail switches MdPu, MdPd on the bottom plate BDP} 400 400 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 480 0 0 {name=l17 sig_type=std_logic lab=VCM}
+N 400 480 510 480 {lab=VCM}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 540 460 1 0 {name=MdP1n L=0.15 W=1 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 540 560 3 0 {name=MdP1p L=0.35 W=2 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
+T {MdP1n 1/0.15} 550 425 0 0 0.15 0.15 {}
+T {MdP1p 2/0.35} 550 570 0 0 0.15 0.15 {}
+N 510 480 510 540 {lab=VCM}
+N 570 480 570 540 {lab=BDP}
+C {lab_pin.sym} 540 440 0 0 {name=l18 sig_type=std_logic lab=P1D}
+C {lab_pin.sym} 540 580 0 0 {name=l19 sig_type=std_logic lab=P1DB}
+N 570 480 610 480 {lab=BDP}
+C {lab_wire.sym} 610 480 0 1 {name=l20 sig_type=std_logic lab=BDP}
+N 610 480 660 480 {lab=BDP}
+N 660 480 660 580 {lab=BDP}
+N 660 580 660 770 {lab=BDP}
+T {MdP1n, MdP1p: DAC capacitor cleared to VCM in phase 1
+(MdP1p: p half: twice the n width, L 0.35 is the lvt minimum)} 20 470 0 0 0.2 0.2 {}
+N 660 580 730 580 {lab=BDP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 560 1 0 {name=CdacP0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 600 1 0 {name=CdacP1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X hide_texts=true}
+N 730 560 730 580 {lab=BDP}
+N 730 580 730 600 {lab=BDP}
+N 790 560 790 580 {lab=TOP1P}
+N 790 580 790 600 {lab=TOP1P}
+N 790 580 880 580 {lab=TOP1P}
+T {CdacP0, CdacP1 (5 x 5 um each):
+CdacP = Cin: the DAC's full scale is the
+rails, +-VDD differential; each its own
+instance: own mismatch draw} 672 490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 520 720 0 0 {name=MdPu L=0.15 W=1 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 520 820 0 0 {name=MdPd L=0.15 W=0.5 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 690 3 1 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 850 1 1 {name=l22 sig_type=std_logic lab=VSS}
+N 540 750 540 770 {lab=BDP}
+N 540 770 540 790 {lab=BDP}
+N 540 770 660 770 {lab=BDP}
+N 460 820 500 820 {lab=DB}
+C {lab_pin.sym} 460 820 0 0 {name=l23 sig_type=std_logic lab=DB}
+T {MdPu: rail switch: hvt, one of the pair is off in power-down (standard Vt leaked 27 nA at ff 70 C); ~2 k into 106 fF, 0.2 ns
+MdPd: rail switch to VSS after the decision} 400 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 360 670 0 0 {name=Mipd L=0.15 W=1.3 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 360 770 0 0 {name=Mid L=0.15 W=0.65 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 640 3 1 {name=l24 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 800 1 1 {name=l25 sig_type=std_logic lab=VSS}
+N 380 700 380 720 {lab=DN}
+N 380 720 380 740 {lab=DN}
+N 380 720 440 720 {lab=DN}
+C {lab_wire.sym} 440 720 0 1 {name=l26 sig_type=std_logic lab=DN}
+N 440 720 500 720 {lab=DN}
+N 340 670 340 720 {lab=D}
+N 340 720 340 770 {lab=D}
+N 280 720 340 720 {lab=D}
+C {lab_pin.sym} 280 720 0 0 {name=l27 sig_type=std_logic lab=D}
+T {Mid, Mipd: DN = not D for the P-side DAC pull-up;
+hvt p (off in power-down on one side); p twice n} 20 800 0 0 0.2 0.2 {}
+
+T {RST inverter (RSTB for both sides' reset switches)} 1140 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 1220 550 0 0 {name=Mipr L=0.15 W=1.3 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1220 650 0 0 {name=Mir L=0.15 W=0.65 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1240 520 3 1 {name=l28 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1240 680 1 1 {name=l29 sig_type=std_logic lab=VSS}
+N 1240 580 1240 600 {lab=RSTB}
+N 1240 600 1240 620 {lab=RSTB}
+N 1240 600 1320 600 {lab=RSTB}
+C {lab_pin.sym} 1320 600 0 1 {name=l30 sig_type=std_logic lab=RSTB}
+N 1200 550 1200 600 {lab=RST}
+N 1200 600 1200 650 {lab=RST}
+N 1140 600 1200 600 {lab=RST}
+C {lab_pin.sym} 1140 600 0 0 {name=l31 sig_type=std_logic lab=RST}
+T {Mir, Mipr: RSTB for the reset gates; hvt p: off in power-down
+(RST high), where a standard-Vt W=1.3 leaks 35 nA at ff 70 C;
+p twice n} 1400 570 0 0 0.2 0.2 {}
+
+T {N side: as the P side, P and N swapped (the N-side DAC pulls up on DB, down on D)} 400 1060 0 0 0.3 0.3 {}
+C {lab_pin.sym} 400 1300 0 0 {name=l41 sig_type=std_logic lab=VINN}
+N 400 1300 510 1300 {lab=VINN}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 540 1280 1 0 {name=MiN1n L=0.15 W=1 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 540 1380 3 0 {name=MiN1p L=0.35 W=2 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
+T {MiN1n 1/0.15} 550 1245 0 0 0.15 0.15 {}
+T {MiN1p 2/0.35} 550 1390 0 0 0.15 0.15 {}
+N 510 1300 510 1360 {lab=VINN}
+N 570 1300 570 1360 {lab=BIN}
+C {lab_pin.sym} 540 1260 0 0 {name=l42 sig_type=std_logic lab=P1D}
+C {lab_pin.sym} 540 1400 0 0 {name=l43 sig_type=std_logic lab=P1DB}
+N 570 1300 610 1300 {lab=BIN}
+C {lab_wire.sym} 610 1300 0 1 {name=l44 sig_type=std_logic lab=BIN}
+N 610 1300 660 1300 {lab=BIN}
+N 660 1300 660 1420 {lab=BIN}
+T {MiN1n, MiN1p: u sampled in phase 1d: lvt gate, 1.5 k worst
+with the 1 k source, tau 0.3 ns (MiN1p: p half: twice the n width,
+L 0.35 is the lvt minimum)} 20 1270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 1540 0 0 {name=l45 sig_type=std_logic lab=VCM}
+N 400 1540 510 1540 {lab=VCM}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 540 1520 1 0 {name=MiN2n L=0.15 W=1 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 540 1620 3 0 {name=MiN2p L=0.35 W=2 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
+T {MiN2n 1/0.15} 550 1485 0 0 0.15 0.15 {}
+T {MiN2p 2/0.35} 550 1630 0 0 0.15 0.15 {}
+N 510 1540 510 1600 {lab=VCM}
+N 570 1540 570 1600 {lab=BIN}
+C {lab_pin.sym} 540 1500 0 0 {name=l46 sig_type=std_logic lab=P2D}
+C {lab_pin.sym} 540 1640 0 0 {name=l47 sig_type=std_logic lab=P2DB}
+N 570 1540 660 1540 {lab=BIN}
+N 660 1420 660 1540 {lab=BIN}
+T {MiN2n, MiN2p: Cin bottom plate to VCM in phase 2: +k u
+(MiN2p: p half: twice the n width, L 0.35 is the lvt minimum)} 20 1530 0 0 0.2 0.2 {}
+N 660 1420 730 1420 {lab=BIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 1400 1 0 {name=CinN0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 1440 1 0 {name=CinN1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X hide_texts=true}
+N 730 1400 730 1420 {lab=BIN}
+N 730 1420 730 1440 {lab=BIN}
+N 790 1400 790 1420 {lab=TOP1N}
+N 790 1420 790 1440 {lab=TOP1N}
+N 790 1420 880 1420 {lab=TOP1N}
+T {CinN0, CinN1 (5 x 5 um each): CinN = 2 units
+(106 fF): k = Cin/Cf1 = 1/12 keeps the peak
+state at 0.29 FS; each its own instance:
+own mismatch draw} 672 1320 0 0 0.15 0.15 {}
+C {lab_pin.sym} 880 1240 3 1 {name=l48 sig_type=std_logic lab=TOP1N}
+N 880 1240 880 1300 {lab=TOP1N}
+N 880 1300 880 1420 {lab=TOP1N}
+N 880 1420 880 1540 {lab=TOP1N}
+N 880 1540 880 1880 {lab=TOP1N}
+N 880 1300 970 1300 {lab=TOP1N}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1000 1280 3 1 {name=MtNg L=0.15 W=8 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+T {MtNg 8/0.15} 1010 1245 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1000 1260 0 0 {name=l49 sig_type=std_logic lab=P2}
+N 1030 1300 1120 1300 {lab=VGN}
+C {lab_pin.sym} 1120 1240 3 1 {name=l50 sig_type=std_logic lab=VGN}
+N 1120 1240 1120 1300 {lab=VGN}
+N 1120 1300 1210 1300 {lab=VGN}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1240 1280 1 0 {name=MrNn L=0.15 W=1 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1240 1380 3 0 {name=MrNp L=0.35 W=2 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
+T {MrNn 1/0.15} 1250 1245 0 0 0.15 0.15 {}
+T {MrNp 2/0.35} 1250 1390 0 0 0.15 0.15 {}
+N 1210 1300 1210 1360 {lab=VGN}
+N 1270 1300 1270 1360 {lab=V1N}
+C {lab_pin.sym} 1240 1260 0 0 {name=l51 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1240 1400 0 0 {name=l52 sig_type=std_logic lab=RSTB}
+N 1270 1300 1360 1300 {lab=V1N}
+C {lab_pin.sym} 1360 1300 0 1 {name=l53 sig_type=std_logic lab=V1N}
+T {MrNn, MrNp: RST shorts Cf1: the integrator resets to its input
+common mode (MrNp: p half: twice the n width, L 0.35 is the lvt minimum)} 1460 1240 0 0 0.2 0.2 {}
+T {MtNg: virtual-ground switch (F6): 5 pF top node, 0.3 k at ss 0 C,
+tau 1.5 ns} 1460 1290 0 0 0.2 0.2 {}
+N 880 1540 970 1540 {lab=TOP1N}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1000 1520 3 1 {name=MtNcn L=0.15 W=4 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1000 1620 1 1 {name=MtNcp L=0.35 W=8 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
+T {MtNcn 4/0.15} 1010 1485 0 0 0.15 0.15 {}
+T {MtNcp 8/0.35} 1010 1630 0 0 0.15 0.15 {}
+N 970 1540 970 1600 {lab=TOP1N}
+N 1030 1540 1030 1600 {lab=VCM}
+C {lab_pin.sym} 1000 1500 0 0 {name=l54 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 1000 1640 0 0 {name=l55 sig_type=std_logic lab=P1B}
+N 1030 1540 1120 1540 {lab=VCM}
+C {lab_pin.sym} 1120 1540 0 1 {name=l56 sig_type=std_logic lab=VCM}
+T {MtNcn, MtNcp: top node to VCM in phase 1, opens before 1d
+(bottom-plate sampling) (MtNcp: p half: twice the n width,
+L 0.35 is the lvt minimum)} 1200 1530 0 0 0.2 0.2 {}
+
+C {lab_pin.sym} 400 1780 0 0 {name=l57 sig_type=std_logic lab=VCM}
+N 400 1780 510 1780 {lab=VCM}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 540 1760 1 0 {name=MdN1n L=0.15 W=1 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 540 1860 3 0 {name=MdN1p L=0.35 W=2 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
+T {MdN1n 1/0.15} 550 1725 0 0 0.15 0.15 {}
+T {MdN1p 2/0.35} 550 1870 0 0 0.15 0.15 {}
+N 510 1780 510 1840 {lab=VCM}
+N 570 1780 570 1840 {lab=BDN}
+C {lab_pin.sym} 540 1740 0 0 {name=l58 sig_type=std_logic lab=P1D}
+C {lab_pin.sym} 540 1880 0 0 {name=l59 sig_type=std_logic lab=P1DB}
+N 570 1780 610 1780 {lab=BDN}
+C {lab_wire.sym} 610 1780 0 1 {name=l60 sig_type=std_logic lab=BDN}
+N 610 1780 660 1780 {lab=BDN}
+N 660 1780 660 1880 {lab=BDN}
+N 660 1880 660 2070 {lab=BDN}
+T {MdN1n, MdN1p: DAC capacitor cleared to VCM in phase 1
+(MdN1p: p half: twice the n width, L 0.35 is the lvt minimum)} 20 1770 0 0 0.2 0.2 {}
+N 660 1880 730 1880 {lab=BDN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 1860 1 0 {name=CdacN0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 1900 1 0 {name=CdacN1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X hide_texts=true}
+N 730 1860 730 1880 {lab=BDN}
+N 730 1880 730 1900 {lab=BDN}
+N 790 1860 790 1880 {lab=TOP1N}
+N 790 1880 790 1900 {lab=TOP1N}
+N 790 1880 880 1880 {lab=TOP1N}
+T {CdacN0, CdacN1 (5 x 5 um each):
+CdacN = Cin: the DAC's full scale is the
+rails, +-VDD differential; each its own
+instance: own mismatch draw} 672 1790 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 520 2020 0 0 {name=MdNu L=0.15 W=1 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 520 2120 0 0 {name=MdNd L=0.15 W=0.5 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 1990 3 1 {name=l61 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 2150 1 1 {name=l62 sig_type=std_logic lab=VSS}
+N 540 2050 540 2070 {lab=BDN}
+N 540 2070 540 2090 {lab=BDN}
+N 540 2070 660 2070 {lab=BDN}
+N 460 2120 500 2120 {lab=D}
+C {lab_pin.sym} 460 2120 0 0 {name=l63 sig_type=std_logic lab=D}
+T {MdNu: rail switch: hvt, one of the pair is off in power-down (standard Vt leaked 27 nA at ff 70 C); ~2 k into 106 fF, 0.2 ns
+MdNd: rail switch to VSS after the decision} 400 2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 360 1970 0 0 {name=Mipdb L=0.15 W=1.3 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 360 2070 0 0 {name=Midb L=0.15 W=0.65 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1940 3 1 {name=l64 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 2100 1 1 {name=l65 sig_type=std_logic lab=VSS}
+N 380 2000 380 2020 {lab=DBN}
+N 380 2020 380 2040 {lab=DBN}
+N 380 2020 440 2020 {lab=DBN}
+C {lab_wire.sym} 440 2020 0 1 {name=l66 sig_type=std_logic lab=DBN}
+N 440 2020 500 2020 {lab=DBN}
+N 340 1970 340 2020 {lab=DB}
+N 340 2020 340 2070 {lab=DB}
+N 280 2020 340 2020 {lab=DB}
+C {lab_pin.sym} 280 2020 0 0 {name=l67 sig_type=std_logic lab=DB}
+T {Midb, Mipdb: DBN = not DB for the N-side DAC pull-up;
+hvt p (off in power-down on one side); p twice n} 20 2100 0 0 0.2 0.2 {}
