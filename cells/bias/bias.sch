@@ -417,3 +417,16 @@ N 3580 600 3660 600 {lab=VSS}
 C {lab_pin.sym} 3660 600 0 1 {name=l76 sig_type=std_logic lab=VSS}
 T {MVP: power-down: VCM to VSS
 CD1..CD8 (30 x 30 um each): VCM decoupling n of 8 (1.8 pF each, 14.4 pF: tau ~2.2 us with the 150 kOhm divider)} 2760 620 0 0 0.2 0.2 {}
+T {Estimated wiring: each bias line runs about 400 um to both OTAs and the VCM buffer, at 0.1 fF/um: 40 fF each.} -400 1130 0 0 0.3 0.3 {}
+C {capa.sym} -300 1270 0 0 {name=CWVBN m=1 value=40f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} -300 1240 0 0 {name=lwVBN sig_type=std_logic lab=VBN}
+C {lab_pin.sym} -300 1300 0 0 {name=lwvVBN sig_type=std_logic lab=VSS}
+C {capa.sym} -100 1270 0 0 {name=CWVCN m=1 value=40f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} -100 1240 0 0 {name=lwVCN sig_type=std_logic lab=VCN}
+C {lab_pin.sym} -100 1300 0 0 {name=lwvVCN sig_type=std_logic lab=VSS}
+C {capa.sym} 100 1270 0 0 {name=CWVCP m=1 value=40f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 100 1240 0 0 {name=lwVCP sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 100 1300 0 0 {name=lwvVCP sig_type=std_logic lab=VSS}
+C {capa.sym} 300 1270 0 0 {name=CWVBP m=1 value=40f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 300 1240 0 0 {name=lwVBP sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 300 1300 0 0 {name=lwvVBP sig_type=std_logic lab=VSS}

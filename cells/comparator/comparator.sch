@@ -377,3 +377,10 @@ C {lab_pin.sym} 1520 250 0 1 {name=l86 sig_type=std_logic lab=stbb}
 C {lab_pin.sym} 1320 310 0 1 {name=l87 sig_type=std_logic lab=stbb_s1}
 C {lab_pin.sym} 1320 390 0 1 {name=l88 sig_type=std_logic lab=stbb_s0}
 C {lab_pin.sym} 740 480 0 1 {name=l89 sig_type=std_logic lab=hs1}
+T {Estimated wiring: the latch outputs outa and outb run 30 um inside the cell, at 0.1 fF/um: 3 fF each.} -400 1030 0 0 0.3 0.3 {}
+C {capa.sym} -300 1170 0 0 {name=CWouta m=1 value=3f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} -300 1140 0 0 {name=lwouta sig_type=std_logic lab=outa}
+C {lab_pin.sym} -300 1200 0 0 {name=lwvouta sig_type=std_logic lab=VSS}
+C {capa.sym} -100 1170 0 0 {name=CWoutb m=1 value=3f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} -100 1140 0 0 {name=lwoutb sig_type=std_logic lab=outb}
+C {lab_pin.sym} -100 1200 0 0 {name=lwvoutb sig_type=std_logic lab=VSS}

@@ -318,3 +318,13 @@ N 4670 -100 4740 -100 {lab=VBN}
 C {lab_pin.sym} 4740 -100 0 1 {name=l62 sig_type=std_logic lab=VBN}
 T {S6: as S2, OUTN side: Cs
 bottom to VBN in phase 2} 4560 60 0 0 0.2 0.2 {}
+T {Estimated wiring: the folding nodes FP and FN, 40 um each between the input pair, the top sources and the cascodes, at 0.1 fF/um: 4 fF; the CMFB control CMC, 30 um: 3 fF.} -400 340 0 0 0.3 0.3 {}
+C {capa.sym} -300 480 0 0 {name=CWFP m=1 value=4f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} -300 450 0 0 {name=lwFP sig_type=std_logic lab=FP}
+C {lab_pin.sym} -300 510 0 0 {name=lwvFP sig_type=std_logic lab=VSS}
+C {capa.sym} -100 480 0 0 {name=CWFN m=1 value=4f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} -100 450 0 0 {name=lwFN sig_type=std_logic lab=FN}
+C {lab_pin.sym} -100 510 0 0 {name=lwvFN sig_type=std_logic lab=VSS}
+C {capa.sym} 100 480 0 0 {name=CWCMC m=1 value=3f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 100 450 0 0 {name=lwCMC sig_type=std_logic lab=CMC}
+C {lab_pin.sym} 100 510 0 0 {name=lwvCMC sig_type=std_logic lab=VSS}

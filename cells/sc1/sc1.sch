@@ -339,3 +339,16 @@ N 280 2020 340 2020 {lab=DB}
 C {lab_pin.sym} 280 2020 0 0 {name=l67 sig_type=std_logic lab=DB}
 T {Midb, Mipdb: DBN = not DB for the N-side DAC pull-up;
 hvt p (off in power-down on one side); p twice n} 20 2100 0 0 0.2 0.2 {}
+T {Estimated wiring: each branch plate node runs 50 um from its capacitor to its switches, at 0.1 fF/um: 5 fF.} -400 2410 0 0 0.3 0.3 {}
+C {capa.sym} -300 2550 0 0 {name=CWBIP m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} -300 2520 0 0 {name=lwBIP sig_type=std_logic lab=BIP}
+C {lab_pin.sym} -300 2580 0 0 {name=lwvBIP sig_type=std_logic lab=VSS}
+C {capa.sym} -100 2550 0 0 {name=CWBIN m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} -100 2520 0 0 {name=lwBIN sig_type=std_logic lab=BIN}
+C {lab_pin.sym} -100 2580 0 0 {name=lwvBIN sig_type=std_logic lab=VSS}
+C {capa.sym} 100 2550 0 0 {name=CWBDP m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 100 2520 0 0 {name=lwBDP sig_type=std_logic lab=BDP}
+C {lab_pin.sym} 100 2580 0 0 {name=lwvBDP sig_type=std_logic lab=VSS}
+C {capa.sym} 300 2550 0 0 {name=CWBDN m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 300 2520 0 0 {name=lwBDN sig_type=std_logic lab=BDN}
+C {lab_pin.sym} 300 2580 0 0 {name=lwvBDN sig_type=std_logic lab=VSS}

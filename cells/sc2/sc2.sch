@@ -297,3 +297,16 @@ T {Cf2N[23:0]: 24 units of 5 x 5 um: Cf2N = Cf1 = 24 units:
 cell 2's noise enters through v2 (F1)} 1190 1470 0 0 0.15 0.15 {}
 T {MrsNn, MrsNp: RST shorts Cf2
 (MrsNp: p half: twice the n width, L 0.35 is the lvt minimum)} 1460 1250 0 0 0.2 0.2 {}
+T {Estimated wiring: each branch plate node runs 50 um from its capacitor to its switches, at 0.1 fF/um: 5 fF.} -400 2280 0 0 0.3 0.3 {}
+C {capa.sym} -300 2420 0 0 {name=CWBR2P m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} -300 2390 0 0 {name=lwBR2P sig_type=std_logic lab=BR2P}
+C {lab_pin.sym} -300 2450 0 0 {name=lwvBR2P sig_type=std_logic lab=VSS}
+C {capa.sym} -100 2420 0 0 {name=CWBR2N m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} -100 2390 0 0 {name=lwBR2N sig_type=std_logic lab=BR2N}
+C {lab_pin.sym} -100 2450 0 0 {name=lwvBR2N sig_type=std_logic lab=VSS}
+C {capa.sym} 100 2420 0 0 {name=CWBXP m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 100 2390 0 0 {name=lwBXP sig_type=std_logic lab=BXP}
+C {lab_pin.sym} 100 2450 0 0 {name=lwvBXP sig_type=std_logic lab=VSS}
+C {capa.sym} 300 2420 0 0 {name=CWBXN m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 300 2390 0 0 {name=lwBXN sig_type=std_logic lab=BXN}
+C {lab_pin.sym} 300 2450 0 0 {name=lwvBXN sig_type=std_logic lab=VSS}
