@@ -10,6 +10,7 @@
 .param vdd=1.8
 .include build/xschem/ota.spice
 .include build/xschem/bias.spice
+.include build/xschem/vcmbuf.spice
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param tck=500n
 vdd vdd 0 {vdd}
@@ -17,7 +18,8 @@ vss vss 0 0
 ibias vdd ibias 10u
 ribias vdd ibias 10meg
 vpd pd 0 0
-xbias vdd vss ibias pd vbn vcn vcp vbp vcm bias_ok bias
+xbias vdd vss ibias pd vbn vcn vcp vbp vref bias_ok bias
+xvcm vdd vss vref vbn vcn pd vcm vcmbuf
 * starting guesses for the bias nodes (the operating point is found from them; nothing is forced)
 .nodeset v(vbn)=0.65 v(vcn)=1.0 v(vcp)=0.85 v(vbp)=0.63 v(vcm)={vdd/2}
 

@@ -24,7 +24,9 @@ Vclk clks 0 PULSE(0 {vdd} 0 1n 1n 249n 500n)
 Rclk clks CLK 100
 xclk VDD VSS CLK P1 P1B P2 P2B P1D P1DB P2D P2DB clkgen
 
-xbias VDD VSS IBIAS PD VBN VCN VCP VBP VCM BIAS_OK bias
+* the divider gives the reference VREF; the VCM buffer drives every plate, as in the macro
+xbias VDD VSS IBIAS PD VBN VCN VCP VBP VREF BIAS_OK bias
+xvcm VDD VSS VREF VBN VCN PD VCM vcmbuf
 
 * u = 0: both inputs at VCM through the 1 kOhm source
 Rinp VCM VINP 1k

@@ -19,7 +19,9 @@ Rclk clks CLK 100
 Ibias VDD IBIAS 10u
 Vpd PD 0 0
 xclk VDD VSS CLK P1 P1B P2 P2B P1D P1DB P2D P2DB clkgen
-xbias VDD VSS IBIAS PD VBN VCN VCP VBP VCM BIAS_OK bias
+* the divider gives the reference VREF; the VCM buffer drives every plate, as in the macro
+xbias VDD VSS IBIAS PD VBN VCN VCP VBP VREF BIAS_OK bias
+xvcm VDD VSS VREF VBN VCN PD VCM vcmbuf
 Rinp VCM VINP 1k
 Rinn VCM VINN 1k
 * CODE 8: every thermometer line high, Sa+

@@ -33,7 +33,7 @@ SETTLE, RECORD = codes.SETTLE, codes.RECORD
 AMPLITUDE = 0.5            # -6 dBFS: VDD/2 differential peak
 SWING = 0.8                # the OTA's linear differential swing, volts
 DECISION_MV = 1.0          # the comparator decides right at +-1 mV (comparator_char): the run's own check
-CELLS = ("clkgen", "bias", "ota", "comparator", "tune_array", "sc1", "sc2")
+CELLS = ("clkgen", "bias", "ota", "comparator", "tune_array", "sc1", "sc2", "vcmbuf")
 CORNERS = {"tt": ("tt", 1.8, 27), "ss0": ("ss", 1.71, 0), "ss70": ("ss", 1.71, 70), "ff70": ("ff", 1.89, 70)}
 
 

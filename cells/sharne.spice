@@ -11,7 +11,9 @@
 
 .subckt sharne VDD VSS VINP VINN CLK PD CODE3 CODE2 CODE1 CODE0 IBIAS VCM DOUT READY CODE_ERR
 xclk VDD VSS CLK P1 P1B P2 P2B P1D P1DB P2D P2DB clkgen
-xbias VDD VSS IBIAS PD VBN VCN VCP VBP VCM BIAS_OK bias
+* the bias block's divider gives VREF, unloaded; the buffer drives VCM, every plate and the OTAs' CMFB (R6)
+xbias VDD VSS IBIAS PD VBN VCN VCP VBP VREF BIAS_OK bias
+xvcm VDD VSS VREF VBN VCN PD VCM vcmbuf
 xctrl CLK PD CODE3 CODE2 CODE1 CODE0 BIAS_OK T3 T2 T1 T0 SAP SAN RST HOLD READY CODE_ERR VDD VSS sharne_ctrl
 xres VDD VSS VCM VINP VINN V1P V1N V2P V2N SUMP SUMN D DB RST T3 T2 T1 T0 SAP SAN
 + VBN VCN VCP VBP P1 P1B P2 P2B P1D P1DB P2D P2DB resonator

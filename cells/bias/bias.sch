@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {bias: each device's size and its reason stand beside it.} -400 -560 0 0 0.4 0.4 {}
-T {Bias generator: from the 10 uA IBIAS, the bias rails VBN, VCN, VCP, VBP of the OTAs; the VCM divider; BIAS_OK.
+T {Bias generator: from the 10 uA IBIAS, the bias rails VBN, VCN, VCP, VBP of the OTAs; VREF, the VCM divider that the VCM buffer (cells/vcmbuf) follows; BIAS_OK.
 IBIAS enters through MSW into the wide-swing cascode mirror MC0 / M0 (M0's gate is VBN, taken above the cascode). The VBP leg (M1, MC1,
 MPC1, MP1) mirrors it into the PMOS unit MP1, whose gate VBP is taken above its cascode MPC1. The VCN leg (MP2 into MN2A over MN2B) sets
 the NMOS cascode gate VCN, the VCP leg (MN3 under MP3A over MP3B) the PMOS cascode gate VCP. SU trickles current into VCN for start-up.
 BIAS_OK: M4 sinks IBIAS/4 against the resistor RK; three inverters square the trip. Power-down (PD high): MSW opens, PD1, PD2 pull
-VBN, VCN to VSS, PU1, PU2 pull VBP, VCP to VDD, the divider's switches MVT, MVB open and MVP pulls VCM to VSS.} -400 -500 0 0 0.2 0.2 {}
+VBN, VCN to VSS, PU1, PU2 pull VBP, VCP to VDD, the divider's switches MVT, MVB open and MVP pulls VREF to VSS.} -400 -500 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -160 0 0 {name=p3 lab=IBIAS}
@@ -19,7 +19,7 @@ C {opin.sym} -400 -120 0 0 {name=p5 lab=VBN}
 C {opin.sym} -400 -100 0 0 {name=p6 lab=VCN}
 C {opin.sym} -400 -80 0 0 {name=p7 lab=VCP}
 C {opin.sym} -400 -60 0 0 {name=p8 lab=VBP}
-C {opin.sym} -400 -40 0 0 {name=p9 lab=VCM}
+C {opin.sym} -400 -40 0 0 {name=p9 lab=VREF}
 C {opin.sym} -400 -20 0 0 {name=p10 lab=BIAS_OK}
 
 T {PD inverter} -180 160 0 0 0.3 0.3 {}
@@ -294,7 +294,7 @@ MK1, MK2: BIAS_OK first inverter, MK1 long L to limit crossbar current while X m
 MK3, MK4: BIAS_OK second inverter
 MK5, MK6: BIAS_OK driver; MK5 hvt: off in power-down, where a standard-Vt W=2 leaks 45 nA at ff 70 C} 1700 880 0 0 0.2 0.2 {}
 
-T {VCM divider and decoupling} 2560 -60 0 0 0.3 0.3 {}
+T {VCM reference: divider and filter} 2560 -60 0 0 0.3 0.3 {}
 C {lab_pin.sym} 2620 40 3 1 {name=l54 sig_type=std_logic lab=VDD}
 N 2620 40 2620 70 {lab=VDD}
 C {sky130_fd_pr/pfet3_01v8_hvt.sym} 2600 100 0 0 {name=MVT L=0.15 W=8 nf=2 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
@@ -325,10 +325,10 @@ N 2620 380 2620 390 {lab=T3}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2620 420 0 0 {name=RT4 L=20 model=res_high_po_0p35 spiceprefix=X mult=1 hide_texts=true}
 T {RT4 0.35/20} 2635 405 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2600 420 0 0 {name=l63 sig_type=std_logic lab=VSS}
-T {RT1..RT4: VCM divider upper half, segment n of 4 (~19 kOhm each, ~12 uA): 37 kOhm Thevenin,
-so the switched capacitors cannot pump VCM (at 150 kOhm it drifted 0.1 V, wake run); body to VSS} 2720 240 0 0 0.2 0.2 {}
-N 2620 450 2620 470 {lab=VCM}
-N 2620 470 2620 490 {lab=VCM}
+T {RT1..RT4: VCM divider upper half, segment n of 4 (~19 kOhm each, ~12 uA): 37 kOhm Thevenin, from when it drove
+the plates itself; now unloaded (the buffer's gate), it could be four times longer for 3 uA; body to VSS} 2720 240 0 0 0.2 0.2 {}
+N 2620 450 2620 470 {lab=VREF}
+N 2620 470 2620 490 {lab=VREF}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2620 520 0 0 {name=RB1 L=20 model=res_high_po_0p35 spiceprefix=X mult=1 hide_texts=true}
 T {RB1 0.35/20} 2635 505 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2600 520 0 0 {name=l64 sig_type=std_logic lab=VSS}
@@ -358,65 +358,30 @@ C {sky130_fd_pr/nfet3_01v8.sym} 2600 840 0 0 {name=MVB L=0.15 W=4 nf=2 mult=1 bo
 C {lab_pin.sym} 2580 840 0 0 {name=l72 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 2620 870 1 1 {name=l73 sig_type=std_logic lab=VSS}
 T {MVB: VCM divider bottom switch, ~0.4 kOhm on, matched to XMVT's on-resistance} 2720 830 0 0 0.2 0.2 {}
-N 2620 470 2760 470 {lab=VCM}
-N 2760 470 2880 470 {lab=VCM}
-N 2880 470 2980 470 {lab=VCM}
-N 2980 470 3080 470 {lab=VCM}
-N 3080 470 3180 470 {lab=VCM}
-N 3180 470 3280 470 {lab=VCM}
-N 3280 470 3380 470 {lab=VCM}
-N 3380 470 3480 470 {lab=VCM}
-N 3480 470 3580 470 {lab=VCM}
-N 3580 470 3660 470 {lab=VCM}
-C {lab_pin.sym} 3660 470 0 1 {name=l74 sig_type=std_logic lab=VCM}
+N 2620 470 2760 470 {lab=VREF}
+N 2760 470 2880 470 {lab=VREF}
+N 2880 470 2980 470 {lab=VREF}
+N 2980 470 3080 470 {lab=VREF}
+C {lab_pin.sym} 3080 470 0 1 {name=l74 sig_type=std_logic lab=VREF}
 C {sky130_fd_pr/nfet3_01v8.sym} 2740 530 0 0 {name=MVP L=0.15 W=0.5 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 530 0 0 {name=l75 sig_type=std_logic lab=PD}
-N 2760 470 2760 500 {lab=VCM}
+N 2760 470 2760 500 {lab=VREF}
 N 2760 560 2760 600 {lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 520 0 0 {name=CD1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2980 520 0 0 {name=CD2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3080 520 0 0 {name=CD3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3180 520 0 0 {name=CD4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3280 520 0 0 {name=CD5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3380 520 0 0 {name=CD6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3480 520 0 0 {name=CD7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3580 520 0 0 {name=CD8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X hide_texts=true}
 T {CD1} 2890 505 0 0 0.15 0.15 {}
 T {CD2} 2990 505 0 0 0.15 0.15 {}
-T {CD3} 3090 505 0 0 0.15 0.15 {}
-T {CD4} 3190 505 0 0 0.15 0.15 {}
-T {CD5} 3290 505 0 0 0.15 0.15 {}
-T {CD6} 3390 505 0 0 0.15 0.15 {}
-T {CD7} 3490 505 0 0 0.15 0.15 {}
-T {CD8} 3590 505 0 0 0.15 0.15 {}
-N 2880 470 2880 490 {lab=VCM}
-N 2980 470 2980 490 {lab=VCM}
-N 3080 470 3080 490 {lab=VCM}
-N 3180 470 3180 490 {lab=VCM}
-N 3280 470 3280 490 {lab=VCM}
-N 3380 470 3380 490 {lab=VCM}
-N 3480 470 3480 490 {lab=VCM}
-N 3580 470 3580 490 {lab=VCM}
+N 2880 470 2880 490 {lab=VREF}
+N 2980 470 2980 490 {lab=VREF}
 N 2880 550 2880 600 {lab=VSS}
 N 2980 550 2980 600 {lab=VSS}
-N 3080 550 3080 600 {lab=VSS}
-N 3180 550 3180 600 {lab=VSS}
-N 3280 550 3280 600 {lab=VSS}
-N 3380 550 3380 600 {lab=VSS}
-N 3480 550 3480 600 {lab=VSS}
-N 3580 550 3580 600 {lab=VSS}
 N 2760 600 2880 600 {lab=VSS}
 N 2880 600 2980 600 {lab=VSS}
 N 2980 600 3080 600 {lab=VSS}
-N 3080 600 3180 600 {lab=VSS}
-N 3180 600 3280 600 {lab=VSS}
-N 3280 600 3380 600 {lab=VSS}
-N 3380 600 3480 600 {lab=VSS}
-N 3480 600 3580 600 {lab=VSS}
-N 3580 600 3660 600 {lab=VSS}
-C {lab_pin.sym} 3660 600 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {MVP: power-down: VCM to VSS
-CD1..CD8 (30 x 30 um each): VCM decoupling n of 8 (1.8 pF each, 14.4 pF: tau ~2.2 us with the 150 kOhm divider)} 2760 620 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3080 600 0 1 {name=l76 sig_type=std_logic lab=VSS}
+T {MVP: power-down: VREF to VSS
+CD1, CD2 (30 x 30 um each, 3.6 pF): the reference's filter, 0.13 us with the 37 kOhm divider, about 34 uV rms of its
+noise; the plates' decoupling is at the buffer's output (cells/vcmbuf)} 2760 620 0 0 0.2 0.2 {}
 T {Estimated wiring: each bias line runs about 400 um to both OTAs and the VCM buffer, at 0.1 fF/um: 40 fF each.} -400 1130 0 0 0.3 0.3 {}
 C {capa.sym} -300 1270 0 0 {name=CWVBN m=1 value=40f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} -300 1240 0 0 {name=lwVBN sig_type=std_logic lab=VBN}

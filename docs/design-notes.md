@@ -363,3 +363,53 @@ empty; the timing run there measures only the edges its breakpoints use, and the
 same instants): 76.8 minutes in all (4,609 s; `signoff run` 4,559 s), SIGNOFF OPEN, exit 0, every figure as in
 the run of 9682c40 (docs/results.md); the top bench took 113.4 CPU-minutes at tt, 108.4 at ss 0 C, 104.8 at
 ss 70 C and 109.4 at ff 70 C, 436 in all; the whole run about 575 CPU-minutes, against the 200 aimed at.
+
+## VCM buffer (vcmbuf)
+
+37. **VCM is now driven by a buffer; the divider is only its reference (R6, note 27).** `cells/vcmbuf`: a
+    five-transistor OTA in unity feedback. lvt NMOS pair M1/M2 (W 200 L 2, 25 uA each, gm1 0.52 to 0.60 mS),
+    lvt PMOS mirror M3/M4 (W 24 L 4), tail MT off VBN (50 uA, 5 bias units, no cascode: VCN is unused), an hvt
+    header MH that opens the supply in power-down, and MPD, which pulls VCM to VSS in power-down (the bias
+    block's own pull-down now holds VREF). Its load is its compensation: 6 x 1.8 pF of MIM (moved from the
+    divider node) and a 0.2 pF wire estimate, plus the plates. In `cells/sharne.spice` the bias block's VCM
+    pin is the internal net VREF and `xvcm` drives VCM.
+    - *Loop measurement.* The feedback is inside the cell and VCM is both XM2's gate and drain node, so no
+      series source can break the loop from outside: a Middlebrook injection at the pin sees two one-ports
+      and returns T = 0. The stab bench uses Blackman's relation at VCM with XM2's gate transconductance as
+      the reference element (T_sc = 0 there): T = Z_dead/Z_vcm - 1, Z_dead with that transconductance
+      cancelled by a VCCS of -gm2 (from the operating point) controlled by VCM's AC voltage alone. The wrong
+      sign of that VCCS gives no crossing at all (scratch check); the closed-loop response from VREF,
+      T ~ H/(1 - H), agrees within 1 deg at every corner (echoed by the bench).
+    - *Figures* (`signoff sim signoff/sharne.toml stab --corner C --samples 0`, run folders build/h1/stabF_C;
+      load: the OTAs' CMFB capacitors, cell_load's plates and the rest of what phase 2 at code 4 puts on VCM,
+      each group through its own lvt gate): pm_vcm_deg 84.4 (tt), 85.2 (ss 0 C), 84.8 (ss 70 C), 83.9
+      (ff 70 C); unity gain 2.44, 2.27, 1.99, 2.56 MHz; loop gain 39.1 to 39.4 dB; VCM - VREF -0.17, -1.74,
+      -0.94, +1.47 mV (systematic). pm_dm_deg and pm_cm_deg in the same runs 73.5 / 93.6, 76.4 / 95.4,
+      75.7 / 95.0, 70.6 / 92.7 (92.6 to 95.0 against 94.4 to 97.8 with the divider driving VCM).
+      `benches/vcmbuf_char.sp` (run folders build/h1/char_C, the same corner files): start-up from PD falling
+      to within 5 mV of final 3.34, 4.03, 4.18, 2.71 us (VREF itself 3.28, 3.96, 4.10, 2.65 us, its
+      37 kOhm on the bias block's 14.4 pF); quiescent 50.8, 50.5, 50.5, 51.0 uA; in power-down 0.008,
+      0.006, 0.009, 0.010 nA with VCM under 0.1 uV; a 1 pC charge event (three to five times what the
+      running macro's excursions below imply) peaks at 22.9 to 27.5 mV, is within 0.47 to 1.18 mV of its value 250 ns later and
+      within 0.5 mV after 245 to 310 ns; phase margin with the decoupling alone (the phase gaps) 77.9 to
+      80.2 deg at 5.3 to 6.5 MHz. Offset under mismatch: sigma 0.44 mV, mean -0.12 mV, 30 fixed-seed samples
+      at tt (scratch run).
+    - *In the macro.* `signoff sim ... wake --corner tt_1v80_27C` (build/h1/wake_tt; the deck then in the
+      tree, 37 us): VCM 5 ns before the end of every phase within 3.1 mV of its final value from clock 17
+      (3.4 us after PD fell), under 1 mV in most, and 1.9 mV from it at READY's rise, where the old divider
+      left 2.4 to 5.4% (22 to 49 mV); within a clock VCM moves -8 to +6 mV at the switching edges and decays
+      with about 0.15 us. The bench's own figures were not made: the post-processing then in the tree expected
+      a longer record than the deck that ran. `pd` at
+      ff 70 C: idd_na 5.49 (build/h1/pd_ff); `active` at tt: idd_ua 466.9, about 52 uA above the last CI run
+      (build/h1/active_tt).
+    - *Failures on the way.* With a standard-Vt pair and a cascoded tail on VCN, the cascode sat at 27 to
+      72 mV (triode) at every corner, the tail node only 0.20 to 0.34 V up; and with a standard-Vt PMOS mirror
+      (|Vgs| near 1.2 V) D1 sat 0.19 to 0.41 V below VCM, so the pair's and the mirror's Vds differed and VCM
+      was 1.4 to 3.1 mV below VREF (scratch sweeps). Fix: an lvt pair with a plain tail (0.31 to 0.46 V across
+      it) and an lvt mirror sized so D1 sits within 0.16 V of VCM (|offset| <= 1.74 mV). Longer devices did
+      little (pair L 1 to 2: about 20% less; mirror L 2 to 4: none): the offset follows D1 - VCM, about 12 mV
+      per volt.
+    - *Open.* Recovery from the pessimistic 1 pC event takes half a clock at 50 uA: the ~27 pF of plates set
+      the time constant (C/gm1, 65 to 80 ns), and only more current shortens it. The bias block now keeps 2 of
+      its 8 units on VREF (3.6 pF; the figures above were made with all 8 there). The slow corners' fitted radius above 1 (note 36) has not
+      been rerun with the buffer.
