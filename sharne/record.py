@@ -21,7 +21,11 @@ from . import codes, design, wave
 
 T = 500e-9
 PD_FALL = 5.1e-6
-RESET_CLOCKS = 32
+# READY rises 32 edges after the first edge that samples PD low and BIAS_OK high (rtl/sharne_ctrl.sv). The
+# bias block opens its IBIAS input in power-down, so BIAS_OK rises 0.72 to 0.75 us after PD's release at
+# every corner (wake runs): the first edge after the release (0.4 us later) still samples it low, the second
+# samples it high, and READY rises on edge 33 after PD's release. A run where it does not is refused.
+RESET_CLOCKS = 33
 READ_STATE = 235e-9        # states are held through phase 1
 READ_DOUT = 100e-9         # DOUT[n] is read in phase 1 of clock n + 1
 SAMPLE_U = 0.5             # clock n samples u[n] as its phase 1 ends, in clocks
@@ -53,7 +57,8 @@ class Record:
 
 
 def expected_first_clock():
-    """Clock 0 of the record: PD's release is sampled on the next rising edge (edge 0); RST falls on edge 32."""
+    """Clock 0 of the record: the clock whose rising edge READY rises on, RESET_CLOCKS edges after the first
+    edge that follows PD's release."""
     return int(math.ceil(PD_FALL / T)) + RESET_CLOCKS
 
 

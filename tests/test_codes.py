@@ -351,7 +351,7 @@ def test_record_reads_a_known_run(tmp_path):
     write_top(path, dout, v1, v2)
     rec = record.read(path, code, VDD)
     f = design.centre(design.a_drawn(code))
-    assert rec.n0 == N0 == 43 and rec.phase == pytest.approx(2 * np.pi * f * 43.5)
+    assert rec.n0 == N0 == 44 and rec.phase == pytest.approx(2 * np.pi * f * 44.5)
     assert np.array_equal(rec.bits, dout) and np.array_equal(rec.dout, dout[S:])
     assert rec.v1 == pytest.approx(v1, abs=1e-9) and rec.v2 == pytest.approx(v2, abs=1e-9)   # %.9e in the file
     assert np.array_equal(rec.crossings, loop.crossings(dout)) and not rec.outside.any()

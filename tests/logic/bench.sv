@@ -1,16 +1,22 @@
 // Self-checking bench of sharne_ctrl against a behavioural reference model.
 //
-// The reference model is written from the specification, not from the RTL: it counts
-// rising edges since PD's release with an integer, keeps the BIAS_OK level sampled at
-// every edge in a history, decodes codes with a look-up table, and takes HOLD after each
-// rising edge as the RST it predicted before that edge (1 while PD is high). Every output is
-// compared (with ===, so X or Z counts as a mismatch) 100 ns after each rising edge,
-// 100 ns after each falling edge, and 5 ns after every PD change (clock running or
-// stopped). Stimulus: directed codes 0..15, random codes (fixed seed), PD pulses in
-// the middle of the count, BIAS_OK early, late, absent and dropping after READY, and
-// the clock stopped high and low with PD high and low.
-// Prints "failures = N" (N = compare events with any mismatch), "checks = M" and
-// "hold_falls = K" (the HOLD releases the model predicted and the checks saw).
+// The reference model is written from the specification, not from the RTL: it counts,
+// with an integer, the consecutive rising edges since PD's release at which BIAS_OK was
+// sampled high (a low sample or PD sets the count to 0); READY rises at the first edge
+// before which that count has reached 32 (edge 32 after PD's release and BIAS_OK were
+// both sampled high) and stays high until PD. It decodes codes with a look-up table, and
+// takes HOLD after each rising edge as the RST it predicted before that edge (1 while PD
+// is high). Every output is compared (with ===, so X or Z counts as a mismatch) 100 ns
+// after each rising edge, 100 ns after each falling edge, and 5 ns after every PD change
+// (clock running or stopped). Stimulus: directed codes 0..15, random codes (fixed seed),
+// PD pulses in the middle of the count, BIAS_OK early, late (29..32 and 50 clocks after
+// PD's release), absent, dropping for one clock before READY (at edge 1, 20, 30 and 31:
+// the count restarts) and at or after READY (edge 32 and later: READY holds), a
+// 200 ns low pulse between two rising edges (not sampled: no restart), and the clock
+// stopped high and low with PD high and low.
+// Prints "failures = N" (N = compare events with any mismatch), "checks = M",
+// "hold_falls = K" (the HOLD releases the model predicted and the checks saw) and
+// "restarts = R" (counts the model saw cut by a low BIAS_OK sample before READY).
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -26,9 +32,9 @@ module bench;
 
   // ---------------- reference model ----------------
   int   edge_n = -1;            // index of the last rising edge since PD's release
-  bit   bias_hist [0:1_000_000];
+  int   bias_run = 0;           // consecutive edges, since PD's release, with BIAS_OK sampled high
   bit   m_ready = 0, m_err = 0, m_hold = 1;
-  int   hold_falls = 0;
+  int   hold_falls = 0, restarts = 0;
   int   m_code = 4;
 
   // |code - 4| thermometer and sign, table form
@@ -42,17 +48,21 @@ module bench;
   endfunction
 
   always @(posedge PD) begin    // asynchronous reset
-    edge_n = -1; m_ready = 0; m_err = 0; m_code = 4; m_hold = 1;
+    edge_n = -1; bias_run = 0; m_ready = 0; m_err = 0; m_code = 4; m_hold = 1;
   end
 
   always @(posedge CLK) if (!PD) begin
     edge_n++;
-    bias_hist[edge_n] = BIAS_OK;
     // HOLD takes the RST of before this edge: it falls one edge after RST
     if (m_hold && m_ready) hold_falls++;
     m_hold = !m_ready;
-    // READY at edge n >= 32 once BIAS_OK sampled at edge n-2 was high
-    if (!m_ready && edge_n >= 32 && bias_hist[edge_n - 2]) m_ready = 1;
+    // READY at the edge before which BIAS_OK was sampled high at 32 edges in a row
+    if (!m_ready && bias_run >= 32) m_ready = 1;
+    if (BIAS_OK) bias_run++;
+    else begin
+      if (!m_ready && bias_run > 0) restarts++;
+      bias_run = 0;
+    end
     if (CODE <= 8) begin m_code = CODE; m_err = 0; end
     else m_err = 1;
   end
@@ -101,6 +111,7 @@ module bench;
 
   integer seed = 32'h5EED_C7A1;
   int     r;
+  int     glitch_at [6] = '{1, 20, 30, 31, 32, 33};
 
   initial begin
     // 0) power-up: PD high, clock stopped low, then PD checked with the clock stopped
@@ -126,16 +137,35 @@ module bench;
     PD = 1; clocks(1); PD = 0;
     clocks(40);
 
-    // 4) BIAS_OK late: goes high at edge ~45 -> READY 2 edges later
+    // 4) BIAS_OK late: high at edge ~45 after PD's release, drops for 5 clocks 6 clocks
+    //    later (before READY: the count restarts), back: READY 32 edges after its return
     PD = 1; BIAS_OK = 0; clocks(2); PD = 0;
     clocks(45); BIAS_OK = 1; clocks(6);
-    // BIAS_OK drops after READY: READY holds
-    BIAS_OK = 0; clocks(5); BIAS_OK = 1;
+    BIAS_OK = 0; clocks(5); BIAS_OK = 1; clocks(40);
+    //    late by 50 clocks: READY 32 edges after BIAS_OK's first sample; then BIAS_OK
+    //    drops after READY: READY holds
+    PD = 1; BIAS_OK = 0; clocks(2); PD = 0;
+    clocks(50); BIAS_OK = 1; clocks(40);
+    BIAS_OK = 0; clocks(5); BIAS_OK = 1; clocks(2);
 
-    // 5) BIAS_OK high just in time (edge 30) and just too late (edge 31)
+    // 4b) BIAS_OK up before PD's release, sampled low at one edge: edge 1, 20, 30, 31
+    //     (before READY: the count restarts, READY 32 edges after the next high sample),
+    //     32 (READY rises at that edge all the same) and 33 (after READY: READY holds)
+    foreach (glitch_at[i]) begin
+      PD = 1; BIAS_OK = 1; clocks(2); PD = 0;
+      clocks(glitch_at[i]); BIAS_OK = 0; clocks(1); BIAS_OK = 1;
+      clocks(70 - glitch_at[i]);
+    end
+    //     a 200 ns low pulse between two rising edges is never sampled: no restart
+    PD = 1; BIAS_OK = 1; clocks(2); PD = 0;
+    clocks(20); @(posedge CLK); #100 BIAS_OK = 0; #200 BIAS_OK = 1;
+    clocks(20);
+
+    // 5) BIAS_OK rising 29..32 clocks after PD's release: READY 32 edges after its
+    //    first sample
     for (int late = 29; late <= 32; late++) begin
       PD = 1; BIAS_OK = 0; clocks(2); PD = 0;
-      clocks(late); BIAS_OK = 1; clocks(40 - late);
+      clocks(late); BIAS_OK = 1; clocks(36);
     end
 
     // 6) BIAS_OK absent: READY stays low for 100 clocks
@@ -164,6 +194,7 @@ module bench;
     #1000;
     $display("checks = %0d", checks);
     $display("hold_falls = %0d", hold_falls);
+    $display("restarts = %0d", restarts);
     $display("failures = %0d", failures);
     $finish;
   end

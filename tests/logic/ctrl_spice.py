@@ -4,6 +4,7 @@
   wake     PD release and 40 clocks at 2 MHz with a code sequence that holds every code 0..15;
            every output sampled 100 ns after each rising edge against a reference model.
            Prints wake_mismatches, ready_edge, rst_fall_edge, hold_fall_edge, clk_to_ready_ns,
+           clk_to_rst_ns, clk_to_hold_ns (from the clock source's edge, before its buf_1 driver),
            rst_to_hold_ns (RST's fall to HOLD's, at vdd/2: one clock, 500 ns, when HOLD falls
            on the next rising edge), hold_in_phase2 (HOLD high 100 ns after the falling edge
            of the clock in which RST fell: 1), sim_wall_s.
@@ -15,6 +16,11 @@
   compare  the same 64-clock run on the transistor and the co-simulation view: prints each
            view's mismatches against the model, view_mismatches (samples where the two views
            differ), and each view's wall time.
+
+BIAS_OK is high before PD's release, so edge 0 (the first rising edge at which PD and BIAS_OK are
+both sampled, low and high) is the first edge after PD's release and READY rises at edge 32.
+--bias-glitch N (wake, compare) takes BIAS_OK low for one clock so that it is sampled low at edge N:
+for N <= 31 the count restarts and READY rises at edge N + 33 (the edges above count from PD's release).
 
 Views: --view gates (build/ctrl/sharne_ctrl.spice), --view cosim (cells/sharne_ctrl_cosim.spice);
 $SIGNOFF_NETLIST overrides the file. Corner: $SIGNOFF_HEADER (with $SIGNOFF_VDD) if set, else
@@ -53,17 +59,22 @@ def code_at(k):
     return seq[k % len(seq)]
 
 
-def reference(n_edges, bias_rise_k):
-    """Expected outputs after each rising edge k (dict of name -> 0/1), from the specification."""
-    exp, ready, hold, code, err, n = [], 0, 1, 4, 0, -1
-    bias_hist = {}
+def bias_at(k, bias_rise_k, glitch_k):
+    """BIAS_OK as sampled at rising edge k (inputs change between edges)."""
+    return int(k >= bias_rise_k and k != glitch_k)
+
+
+def reference(n_edges, bias_rise_k, glitch_k=None):
+    """Expected outputs after each rising edge k (dict of name -> 0/1), from the specification:
+    READY rises at the first edge before which BIAS_OK was sampled high, with PD low, at 32 edges
+    in a row, and stays high until PD."""
+    exp, ready, hold, code, err, run = [], 0, 1, 4, 0, 0
     for k in range(n_edges):
         if k >= EDGE0_K:                      # PD low at this edge
-            n += 1
             hold = 1 - ready                  # HOLD takes the RST of before this edge
-            bias_hist[n] = 1 if k >= bias_rise_k else 0
-            if not ready and n >= 32 and bias_hist.get(n - 2, 0):
+            if not ready and run >= 32:
                 ready = 1
+            run = run + 1 if bias_at(k, bias_rise_k, glitch_k) else 0
             c = code_at(k)
             if c <= 8:
                 code, err = c, 0
@@ -163,14 +174,17 @@ def change_before(k):
     return k * TCLK + 125e-9
 
 
-def sources_run(n_clocks, bias_rise_k):
+def sources_run(n_clocks, bias_rise_k, glitch_k=None):
     src = {}
     clk = []
     for k in range(n_clocks + EDGE0_K):
         clk += [(250e-9 + k * TCLK, 1), (500e-9 + k * TCLK, 0)]
     src["CLK"] = wave([(0.0, 0)] + clk)
     src["PD"] = wave([(0.0, 1), (T_PD_FALL, 0)])
-    src["BIAS_OK"] = wave([(0.0, 0), (change_before(bias_rise_k), 1)])
+    bias = [(0.0, 0), (change_before(bias_rise_k), 1)]
+    if glitch_k is not None:
+        bias += [(change_before(glitch_k), 0), (change_before(glitch_k + 1), 1)]
+    src["BIAS_OK"] = wave(bias)
     for b in range(4):
         ch = [(0.0, (code_at(0) >> b) & 1)]
         ch += [(change_before(k), (code_at(k) >> b) & 1) for k in range(1, n_clocks + EDGE0_K + 1)]
@@ -210,13 +224,14 @@ def first_cross(t, rows, ci, level, rising):
 
 def wake(args, view, n_clocks, outdir, report=True):
     bias_k = 1                                  # BIAS_OK up before PD's release
-    src = sources_run(n_clocks, bias_k)
+    glitch_k = None if args.bias_glitch is None else EDGE0_K + args.bias_glitch
+    src = sources_run(n_clocks, bias_k, glitch_k)
     n_edges = EDGE0_K + n_clocks
     tstop = 250e-9 + (n_edges - 1) * TCLK + 200e-9
     path, vdd = deck(args, view, "wake", tstop, src, outdir)
     wall = run(path, outdir)
     got, t, rows, col = samples(os.path.join(outdir, f"{view}.dat"), n_edges, vdd)
-    exp = reference(n_edges, bias_k)
+    exp = reference(n_edges, bias_k, glitch_k)
     mism = sum(1 for g, e in zip(got, exp) if g != e)
     for k, (g, e) in enumerate(zip(got, exp)):
         if g != e and args.verbose:
@@ -237,6 +252,8 @@ def wake(args, view, n_clocks, outdir, report=True):
         if t_rst is None or t_hold is None:
             fail("RST or HOLD never fell")
         print(f"{view}_clk_to_ready_ns = {(tr - (250e-9 + rdy * TCLK)) * 1e9:.3f}")
+        print(f"{view}_clk_to_rst_ns = {(t_rst - (250e-9 + rstf * TCLK)) * 1e9:.3f}")
+        print(f"{view}_clk_to_hold_ns = {(t_hold - (250e-9 + holdf * TCLK)) * 1e9:.3f}")
         print(f"{view}_rst_to_hold_ns = {(t_hold - t_rst) * 1e9:.3f}")
         # HOLD 100 ns after the falling edge (phase 2) of the clock in which RST fell
         i = bisect.bisect_left(t, 500e-9 + rstf * TCLK + 100e-9)
@@ -284,9 +301,12 @@ def main():
     ap.add_argument("--vdd", type=float, default=1.8)
     ap.add_argument("--temp", type=float, default=27)
     ap.add_argument("--clocks", type=int, default=40)
+    ap.add_argument("--bias-glitch", type=int, default=None, metavar="N",
+                    help="BIAS_OK sampled low at edge N after PD's release (one clock)")
     ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build/ctrl/spice")))
     ap.add_argument("-v", "--verbose", action="store_true")
     args = ap.parse_args()
+    args.out = os.path.abspath(args.out)     # ngspice runs in the folder and is given the deck's path
     os.makedirs(args.out, exist_ok=True)
     if args.mode == "wake":
         wake(args, args.view, args.clocks, args.out)

@@ -30,7 +30,7 @@ def main():
         a.axvline(17.25, color="grey", lw=0.5)     # edge 32: RST falls, READY rises
         a.axvline(17.75, color="grey", lw=0.5, ls=":")   # edge 33: HOLD falls
     ax[0].legend(fontsize=7, loc="upper right")
-    ax[0].set_title("sharne_ctrl wake-up, tt 1.8 V 27 C, PD released at 1.1 us, edge 0 at 1.25 us;\n"
+    ax[0].set_title("sharne_ctrl wake-up, tt 1.8 V 27 C, BIAS_OK up before PD's release at 1.1 us, edge 0 at 1.25 us;\n"
                     "READY at edge 32 (17.25 us, grey), HOLD falls at edge 33 (17.75 us, dotted); "
                     "run: ctrl_spice.py compare --clocks 64", fontsize=9)
     ax[-1].set_xlabel("time (us)")

@@ -413,3 +413,24 @@ ss 70 C and 109.4 at ff 70 C, 436 in all; the whole run about 575 CPU-minutes, a
       the time constant (C/gm1, 65 to 80 ns), and only more current shortens it. The bias block now keeps 2 of
       its 8 units on VREF (3.6 pF; the figures above were made with all 8 there). The slow corners' fitted radius above 1 (note 36) has not
       been rerun with the buffer.
+
+38. **A late IBIAS woke the macro half-biased** (design review R14). The 32 clocks counted from PD's release and
+    READY only waited for the synchronised BIAS_OK, so an IBIAS arriving after clock 32 let the macro out of reset
+    the moment BIAS_OK rose, about half biased. Fix (rtl/sharne_ctrl.sv): edge 0 is the first rising edge at which
+    PD is sampled low and BIAS_OK high; READY rises at edge 32 if BIAS_OK is sampled high at every edge 0..31, a
+    low sample restarts the count, and after READY BIAS_OK no longer matters. The synchroniser's second flop takes
+    the sample on the falling edge and is the LFSR's asynchronous clear, so the restart costs no gate, and READY
+    is set from the LFSR's state, so the `done` flop went: 36 cells (15 flops) after synthesis and 39 in the routed
+    layout, from 39 and 44. The layout's other extra cells went too: synthesis takes a stacked inverting gate that
+    drives an output at drive 2 (T1, T2 and SAN rose in 1.65 to 1.81 ns into 50 fF at ss 100 C 1.60 V, over the
+    kit's 1.5 ns, and the flow buffered them), timing-driven placement is off (its one change was a buf_2 on SAN,
+    with 150 ns of setup slack) and CTS inserts no dummy load. Runs: `tests/logic/run_bench.sh rtl` and `gates`
+    and the flow's 6_final.v, 0 failures in 8677 checks (BIAS_OK late by 29..32 and 50 clocks; one-clock drops at
+    edges 1, 20, 30 and 31 restart the count, at 32 and 33 they do not); `run_reset.sh`, 0 unknown outputs;
+    `ctrl_spice.py compare --clocks 64` at tt, READY, RST, HOLD at edges 32, 32, 33 in both views, 0 mismatches;
+    with `--bias-glitch 20`, edges 53, 53, 54; `pd` at ff 70 C 1.89 V, 2.59 nA; `rtl/flow.sh`, 0 route
+    violations, setup slack 149.6 ns (PD's release against the falling-edge flop's recovery), hold 0.15 ns.
+    Open, for the whole macro: the bias block keeps IBIAS out in power-down, so in the wake deck BIAS_OK rises 0.72
+    to 0.75 us after PD falls (cells of commit 6f31b63, all four corners), after the edge at 5.5 us. READY rises at
+    22.0 us (tt, ss 0 C, ff 70 C), in simulation clock 44, one clock after the 32 reset clocks that
+    sharne/record.py and benches/top.py assume (clock 43).
