@@ -3,6 +3,8 @@
 #   make test       the project's own tests (pytest)
 #   make main       the transistor-level modulator at typical at CODE=$(CODE): figures and a spectrum PNG
 #   make signoff    the whole sign-off (signoff run), about an hour on 8 cores
+#   make crossings  each block's shortest bench at the corners beyond CI's, to docs/crossings.md (by hand)
+#   make wake-cases the wake's sleep and IBIAS cases at the corners where CI runs only the plain wake
 #   make top-long   the top bench at typical with the plan's 32 + 256-clock record, by hand (hours)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -10,8 +12,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := clkgen bias ota comparator tune_array sc1 sc2 vcmbuf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CODE ?= 4
+CROSSINGS_LABEL ?= Run: make crossings on $(shell date -u +%F) at commit $(shell git rev-parse --short HEAD 2>/dev/null), $(shell nproc) cores.
 
-.PHONY: all netlists test main tools signoff top-long clean
+.PHONY: all netlists test main tools signoff crossings wake-cases top-long clean
 all: netlists ctrl
 
 netlists: $(NETLISTS)
@@ -42,6 +45,20 @@ main: tools all
 
 signoff: all
 	signoff run signoff/sharne.toml
+
+# each block's shortest bench at the crossings beyond CI's corners (crossings/crossings.toml), by hand:
+# about 40 minutes on 8 cores; the table, failures too, goes to docs/crossings.md
+crossings: tools all
+	python3 tools/crossings.py --label "$(CROSSINGS_LABEL)" > build/crossings.md; status=$$?; \
+	  cp build/crossings.md docs/crossings.md; exit $$status
+
+# the wake bench's four cases (sleep between sweeps, late and absent IBIAS) at the three corners where CI
+# runs only the plain wake, side by side (about 20 minutes on 8 cores); figures in build/wake/CORNER
+wake-cases: tools all
+	status=0; pids=""; for c in ss0 ss70 ff70; do \
+	  python3 benches/macro_run.py wake --corner $$c --all-cases > build/wake-$$c.txt 2>&1 & pids="$$pids $$!"; done; \
+	  for p in $$pids; do wait $$p || status=1; done; \
+	  for c in ss0 ss70 ff70; do echo "== $$c"; cat build/wake-$$c.txt; done; exit $$status
 
 top-long: all
 	python3 benches/top.py --corner tt --settle 32 --record 256

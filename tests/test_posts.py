@@ -26,41 +26,115 @@ def write(path, time, columns):
 T = 500e-9
 
 
+WAKE_COLUMNS = ("ready", "vcm", "v1p", "v1n", "v2p", "v2n", "vcn", "vcp", "d", "db", "ipn", "ipp", "dout", "pd",
+                "bias_ok")
+
+
+def wake_record(path, stop, sleeps=(), bias_delay=0.0, ready_count=32, ipn_at_ready=-1.015e-6,
+                ipp_at_ready=0.98e-6, vcm_at_ready=0.903, drift=False, dout_in_sleep=False, bias_never=False):
+    """A wake record as benches/wake.sp writes it: PD released at 5.1 us and after each sleep (rise, release);
+    BIAS_OK high before the first release and bias_delay after each later one; READY ready_count edges after
+    the first edge that samples BIAS_OK high; the biases off by the given amounts until 30 us, then settled."""
+    vdd = 1.8
+    time = np.arange(0, stop, 5e-9)
+    pd = np.where(time < 5.1e-6, vdd, 0.0)
+    bias_ok = np.where(time > 3e-6, vdd, 0.0)
+    ready = np.zeros_like(time)
+    releases = [5.1e-6]
+    for rise, back in sleeps:
+        pd = np.where((time > rise) & (time < back), vdd, pd)
+        releases.append(back)
+    for k, release in enumerate(releases):
+        end = sleeps[k][0] if k < len(sleeps) else stop
+        bias_from = release + bias_delay if k else release
+        if not bias_never:
+            bias_ok = np.where((time > release) & (time < end) & (time < bias_from), 0.0, bias_ok)
+        else:
+            bias_ok = np.where(time > release, 0.0, bias_ok)
+        first = (np.floor(bias_from / T + 1e-9) + 1) * T
+        ready = np.where((time > first + ready_count * T + 2e-9) & (time < end), vdd, ready)
+    for rise, back in sleeps:
+        bias_ok = np.where((time > rise) & (time <= back), 0.0, bias_ok)
+        ready = np.where((time > rise) & (time < back), 0.0, ready)
+    early = time < 30e-6
+    vcm = np.where(early, vcm_at_ready, 0.9)
+    v1p, v1n = vcm + 0.012, vcm + 0.004              # common mode 8 mV above VCM
+    v2p, v2n = vcm - 0.003, vcm - 0.001              # 2 mV below
+    vcn, vcp = np.full_like(time, 0.9), np.full_like(time, 0.8)
+    ipn = np.where(early, ipn_at_ready, -1e-6)
+    if drift:
+        ipn = ipn * (1 + 0.02 * np.clip((time - 30e-6) / 20e-6, 0, 1))
+    ipp = np.where(early, ipp_at_ready, 1e-6)
+    d = np.where((time % T) > 0.6 * T, vdd, 0.0) * (ready > vdd / 2)
+    db = np.zeros_like(time)
+    dout = np.where(pd > vdd / 2, vdd if dout_in_sleep else 0.0, d)
+    cols = dict(ready=ready, vcm=vcm, v1p=v1p, v1n=v1n, v2p=v2p, v2n=v2n, vcn=vcn, vcp=vcp, d=d, db=db, ipn=ipn,
+                ipp=ipp, dout=dout, pd=pd, bias_ok=bias_ok)
+    write(path, time, [cols[name] for name in WAKE_COLUMNS])
+
+
+def wake_figures(wake, folder):
+    figures, _ = wake.measure(str(folder), 1.8)
+    return dict(figures)
+
+
 def test_wake_known_answer(tmp_path):
     wake = load("wake_post")
-    vdd = 1.8
-    time = np.arange(0, 37e-6, 5e-9)
-    ready = np.where(time > 21.5e-6, vdd, 0.0)
-    vcm = np.full_like(time, 0.9)
-    v1p, v1n = vcm + 0.012, vcm + 0.004            # common mode 8 mV above VCM
-    v2p, v2n = vcm - 0.003, vcm - 0.001            # 2 mV below
-    vbn = np.where(time > 21.5e-6 + 10e-6, 0.600, 0.609)   # 1.5% high at READY
-    vcn, vcp = np.full_like(time, 0.9), np.full_like(time, 0.8)
-    vbp = np.where(time > 21.5e-6 + 10e-6, 1.0, 0.984)      # 2% of its 0.8 V drive at READY
-    d = np.where((time % T) > 0.6 * T, vdd, 0.0) * (time > 21.5e-6)
-    db = np.zeros_like(time)
-    path = tmp_path / "wake.txt"
-    write(path, time, [ready, vcm, v1p, v1n, v2p, v2n, vbn, vcn, vcp, vbp, d, db])
-    cm, bias, errors, midrail, t_ready = wake.measure(path, vdd)
-    assert cm == pytest.approx(8.0, abs=0.01)
-    assert errors["vbn"] == pytest.approx(0.015, rel=1e-3)
-    assert errors["vbp"] == pytest.approx(0.02, rel=1e-3)
-    assert bias == pytest.approx(2.0, rel=1e-3)            # the worst of the biases, in %
-    assert midrail == 0
-    # D at mid-rail in a reset clock is counted
-    d_bad = np.where((time > 10e-6) & (time < 10.5e-6), vdd / 2, d)
-    write(path, time, [ready, vcm, v1p, v1n, v2p, v2n, vbn, vcn, vcp, vbp, d_bad, db])
-    assert wake.measure(path, vdd)[3] == 1
+    wake_record(tmp_path / "wake_wake.txt", 48e-6)
+    f = wake_figures(wake, tmp_path)
+    assert f["ready_edge"] == 32
+    assert f["cm_error_mv"] == pytest.approx(8.0, abs=0.01)
+    assert f["vcm_error_mv"] == pytest.approx(3.0, abs=0.01)
+    assert f["bias_error_pct"] == pytest.approx(2.0, rel=1e-3)        # VBP's probe, the worst
+    assert f["dac_midrail_clocks"] == 0
+    assert "sleep_output_errors" not in f
+    # the other order: VBN's probe 2% off and VBP's 1.5%
+    wake_record(tmp_path / "wake_wake.txt", 48e-6, ipn_at_ready=-1.02e-6, ipp_at_ready=1.015e-6)
+    assert wake_figures(wake, tmp_path)["bias_error_pct"] == pytest.approx(2.0, rel=1e-3)
 
 
-def test_wake_refuses_a_record_without_ready(tmp_path):
+def test_wake_refuses_unsettled_or_missing_records(tmp_path):
     wake = load("wake_post")
-    time = np.arange(0, 37e-6, 50e-9)
-    zeros = np.zeros_like(time)
-    path = tmp_path / "wake.txt"
-    write(path, time, [zeros] * 12)
+    wake_record(tmp_path / "wake_wake.txt", 48e-6, drift=True)     # VBN's probe still moving 2% late on
     with pytest.raises(wave.BadData):
-        wake.measure(path, 1.8)
+        wake.measure(str(tmp_path), 1.8)
+    wake_record(tmp_path / "wake_wake.txt", 30e-6)                 # ends before the settled value
+    with pytest.raises(wave.BadData):
+        wake.measure(str(tmp_path), 1.8)
+    time = np.arange(0, 48e-6, 50e-9)
+    write(tmp_path / "wake_wake.txt", time, [np.zeros_like(time)] * 15)   # PD never high, READY never rises
+    with pytest.raises(wave.BadData):
+        wake.measure(str(tmp_path), 1.8)
+    os.remove(tmp_path / "wake_wake.txt")
+    with pytest.raises(wave.BadData):
+        wake.measure(str(tmp_path), 1.8)
+
+
+SLEEPS = ((48.1e-6, 50.1e-6), (71.35e-6, 73.35e-6))
+
+
+def test_wake_sleep_late_and_absent(tmp_path):
+    wake = load("wake_post")
+    wake_record(tmp_path / "wake_sleep.txt", 93e-6, sleeps=SLEEPS, bias_delay=1.2e-6)
+    wake_record(tmp_path / "wake_late.txt", 30e-6, bias_delay=0, ipn_at_ready=-0.96e-6)
+    wake_record(tmp_path / "wake_absent.txt", 28e-6, bias_never=True, ready_count=1000)
+    f = wake_figures(wake, tmp_path)
+    assert f["sleep_output_errors"] == 0 and f["sleep_count_error"] == 0 and f["absent_ready_rises"] == 0
+    assert f["late_bias_error_pct"] == pytest.approx(4.0, rel=1e-3)    # VBN's probe 4% low
+    assert f["ready_edge"] == 32 and f["bias_error_pct"] == pytest.approx(2.0, rel=1e-3)
+    # DOUT high in the sleeps is counted (two sleeps, about 2 us each, one sample a ns)
+    wake_record(tmp_path / "wake_sleep.txt", 93e-6, sleeps=SLEEPS, bias_delay=1.2e-6, dout_in_sleep=True)
+    assert wake_figures(wake, tmp_path)["sleep_output_errors"] == pytest.approx(2 * 1980, abs=10)
+    # READY one edge early after the sleeps
+    wake_record(tmp_path / "wake_sleep.txt", 93e-6, sleeps=SLEEPS, bias_delay=1.2e-6, ready_count=31)
+    assert wake_figures(wake, tmp_path)["sleep_count_error"] == 1
+    # a READY in the absent case is counted
+    wake_record(tmp_path / "wake_sleep.txt", 93e-6, sleeps=SLEEPS, bias_delay=1.2e-6)
+    wake_record(tmp_path / "wake_absent.txt", 28e-6)
+    assert wake_figures(wake, tmp_path)["absent_ready_rises"] == 1
+    os.remove(tmp_path / "wake_late.txt")                          # a case missing: no figures
+    with pytest.raises(wave.BadData):
+        wake.measure(str(tmp_path), 1.8)
 
 
 def test_ringdown_post_known_answer(tmp_path):
