@@ -40,9 +40,13 @@ CORNERS = {"tt": ("tt", 1.8, 27), "ss0": ("ss", 1.71, 0), "ss70": ("ss", 1.71, 7
 RECORD_SAVES = ("v(DOUT) v(READY) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.sump) v(xdut.sumn) "
                 "v(xdut.d) v(xdut.db) v(xdut.xcmp.stb)")
 STROBE_GRID = (0.3e-9, 12, 0.9e-9)  # breakpoint spacing, count, and lead before p2dl's earliest rise
-# before P1's and P2's rising edges, seconds, where most switches close and charge moves: a decided SR latch
-# was swapped in a 1 ns step across P1's rise (docs/design-notes.md)
-EDGE_LEADS = {("p1", "rise"): (1.0e-9, 0.4e-9), ("p2", "rise"): (1.0e-9, 0.4e-9)}
+# Breakpoints by a phase edge, seconds before it (negative: after it). Before P1's and P2's rising edges, where
+# most switches close and charge moves: a decided SR latch was swapped in a 1 ns step across P1's rise. Across
+# P2D's fall, where the strobe ends and the comparator's hold latch switches its keeper: a 0.15 ns grid from
+# 0.6 ns before to 1.2 ns after (steps of 0.36 ns there dropped the hold node and reset the decided latch in
+# most clocks at tt; docs/design-notes.md).
+EDGE_LEADS = {("p1", "rise"): (1.0e-9, 0.4e-9), ("p2", "rise"): (1.0e-9, 0.4e-9),
+              ("p2d", "fall"): tuple(0.6e-9 - i * 0.15e-9 for i in range(13))}
 PHASES = sorted({phase for phase, _ in EDGE_LEADS})   # the phases whose edges the timing run measures
 
 
@@ -86,8 +90,8 @@ def pulses(name, instants, start):
 def breakpoints(timing=None, first_clock=0):
     """Sources whose corners are breakpoints: 3 and 2 ns before every clock edge and, from clock first_clock
     on, the instants of timing (Timing): a 0.3 ns grid over 3.6 ns from 0.9 ns before p2dl starts to rise
-    (the strobe follows it by about 0.3 ns; the simulated edge moves by some tenths of a ns), and 1 and
-    0.4 ns before P1 and P2 rise."""
+    (the strobe follows it by about 0.3 ns; the simulated edge moves by some tenths of a ns), 1 and 0.4 ns
+    before P1 and P2 rise, and a 0.15 ns grid across P2D's fall (EDGE_LEADS)."""
     start = clock_start()
     lines = [f"Vbpe bpe 0 PULSE(0 1 {start - 3e-9:.6e} 1n 1n 249n 500n)", "Rbpe bpe 0 1k"]
     if timing is not None:
@@ -235,7 +239,21 @@ def evaluate(code, paths, vdd, settle=SETTLE, length=RECORD):
         verdict.failed["run"] = (f"the run is unsound: {len(decisions.wrong)} decisions against the sum nodes "
                                  f"above {DECISION_MV:g} mV and {len(decisions.unsettled)} unsettled of "
                                  f"{decisions.strobes}")
+    wrong = dout_against_decisions(dec, rec, vdd, settle + length)
+    if wrong.size:
+        verdict.failed["dout"] = (f"DOUT differs from the comparator's decision in {wrong.size} clocks (first: "
+                                  f"clock {wrong[0]} of the record): its latch lost the bit")
     return verdict, "", rec.dout, decisions
+
+
+def dout_against_decisions(path, rec, vdd, clocks):
+    """The clocks (1..clocks - 1 after READY) whose bit read from DOUT differs from the comparator's own decision,
+    D and DB 5 ns before the next rising edge (a clock with neither or both high counts as differing)."""
+    time, (_vsum, d, db, _stb) = wave.read_wrdata(path, 4)
+    at = (rec.n0 + np.arange(1, clocks) + 1) * T - 5e-9
+    high, low = wave.sample(time, d, at) > vdd / 2, wave.sample(time, db, at) > vdd / 2
+    decided = np.where(high & ~low, 1, np.where(low & ~high, 0, -1))
+    return np.nonzero(decided != np.asarray(rec.bits)[1:clocks])[0] + 1
 
 
 def own_views(corner, folder, progress=False):

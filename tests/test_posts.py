@@ -247,6 +247,12 @@ def test_top_evaluate_known_run(tmp_path):
     write_decisions(dec, bits, n0, extra_strobe=0)
     verdict = top.evaluate(code, (out, dec), vdd, settle, length)[0]
     assert not verdict.ok and "hold" in verdict.failed
+    flipped = bits.copy()
+    flipped[50] ^= 1                                 # the comparator decided one way, DOUT says the other
+    write_decisions(dec, flipped, n0)
+    verdict = top.evaluate(code, (out, dec), vdd, settle, length)[0]
+    assert not verdict.ok and "dout" in verdict.failed and "clock 50" in verdict.failed["dout"]
+    assert "run" not in verdict.failed
     bits_late, v1_late, v2_late = test_codes.top_run(code, sample_u=record.SAMPLE_U + 0.25)
     test_codes.write_top(out, bits_late, v1_late, v2_late)
     write_decisions(dec, bits_late, n0)
@@ -282,15 +288,22 @@ def test_top_breakpoint_sources():
 
 
 def test_top_timing_instants():
-    """The record's breakpoints: the strobe grid from 0.9 ns before p2dl starts to rise, and 1 and 0.4 ns
-    before P1 and P2 rise, each taken from its own edge (a swapped edge moves them)."""
+    """The record's breakpoints: the strobe grid from 0.9 ns before p2dl starts to rise, 1 and 0.4 ns before
+    P1 and P2 rise, and a 0.15 ns grid from 0.6 ns before to 1.2 ns after P2D falls, each taken from its own
+    edge (a swapped edge moves them)."""
     top = load("top")
-    edges = {("p1", "rise"): 9.85e-9, ("p2", "rise"): 259.69e-9}
+    edges = {("p1", "rise"): 9.85e-9, ("p2", "rise"): 259.69e-9, ("p2d", "fall"): 3.9e-9}
     marks = top.Timing(272.1e-9, edges).instants()
-    assert len(marks) == 16 and marks == sorted(marks)
-    assert marks[0] == pytest.approx(8.85e-9) and marks[1] == pytest.approx(9.45e-9)
-    assert marks[2] == pytest.approx(258.69e-9) and marks[3] == pytest.approx(259.29e-9)
-    assert marks[4] == pytest.approx(271.2e-9) and marks[-1] == pytest.approx(271.2e-9 + 11 * 0.3e-9)
+    assert len(marks) == 29 and marks == sorted(marks)
+    assert marks[0] == pytest.approx(3.3e-9) and marks[12] == pytest.approx(5.1e-9)      # across P2D's fall
+    assert marks[1] - marks[0] == pytest.approx(0.15e-9)
+    assert marks[13] == pytest.approx(8.85e-9) and marks[14] == pytest.approx(9.45e-9)
+    assert marks[15] == pytest.approx(258.69e-9) and marks[16] == pytest.approx(259.29e-9)
+    assert marks[17] == pytest.approx(271.2e-9) and marks[-1] == pytest.approx(271.2e-9 + 11 * 0.3e-9)
+    moved = top.Timing(272.1e-9, {**edges, ("p2d", "fall"): 4.9e-9}).instants()
+    assert moved[0] == pytest.approx(4.3e-9)
+    with pytest.raises(KeyError):
+        top.Timing(272.1e-9, {("p1", "rise"): 9.85e-9, ("p2", "rise"): 259.69e-9}).instants()
 
 
 def test_top_progress_reads_the_last_reference_value(tmp_path):
