@@ -5,15 +5,15 @@ sigma-delta modulator for a wearable bioimpedance chip. A 2 MHz clock, a 4-bit w
 the noise-shaping notch to nine centres from 0.1 to 0.4 of fs with a single-parameter resonator
 R(z) = -(az+1)/(z^2+2az+1) (Zhu et al., "Fourth-Order Discrete-Time Variable Centre Frequency Bandpass
 Sigma-Delta Modulator", APCCAS 2006, Section II), built from Longo's two unit-delay cells, in single-bit
-feedback: NTF = (z^2+2az+1)/(z(z+a)). A SystemVerilog sequencer holds reset for 32 clocks after power-down.
+feedback: NTF = (z^2+2az+1)/(z(z+a)). A SystemVerilog sequencer holds reset for 32 clocks after power-down's release and the bias are both seen.
 
 ```
  VINP/VINN -(1k)-> sc1 --> OTA1 -- v1 --+--> sc2 --> OTA2 -- v2 --+
                    ^   ^ tune_array      |                         |
  DAC (rails, by d)-+   +- -(1+2a)v1 <----+   -v2 <-----------------+
                      sum network: y = -(a v1 + v2) --> comparator --> d --> DOUT
- CLK --> clkgen --> phases 1, 2, 1d, 2d      IBIAS, PD --> bias --> OTA biases, VCM, BIAS_OK
- CODE, PD, CLK, BIAS_OK --> sharne_ctrl (SystemVerilog) --> T[3:0], SAP, SAN, RST, READY, CODE_ERR
+ CLK --> clkgen --> phases 1, 2, 1d, 2d      IBIAS, PD --> bias --> OTA biases, VREF --> vcmbuf --> VCM, BIAS_OK
+ CODE, PD, CLK, BIAS_OK --> sharne_ctrl (SystemVerilog) --> T[3:0], SAP, SAN, RST, HOLD, READY, CODE_ERR
 ```
 
 Ports: `VDD VSS VINP VINN CLK PD CODE[3:0] IBIAS VCM DOUT READY CODE_ERR` (cells/sharne.spice).
@@ -71,7 +71,11 @@ benches in Icarus, then pytest, 123 tests).
     make main CODE=4
     make test
 
-The whole sign-off (minutes to an hour; start it in the background): `make signoff`.
+The whole sign-off (minutes to an hour; start it in the background): `make signoff`. Outside CI, by hand:
+`make crossings` runs each block's shortest bench at the corners beyond CI's four and writes
+docs/crossings.md; `make wake-cases` runs the wake bench's sleep and IBIAS cases at the three corners where
+CI runs only the plain wake. `make main` and `make test` first check the tools and install numpy,
+matplotlib and pytest if they are missing; `make main` prints each run's simulated time every minute.
 
 Tools it needs, all on the `chip` machine: ngspice (with XSPICE d_cosim and Icarus' ivlng), xschem, Yosys
 (read_slang built in), Icarus Verilog, the SKY130 kit under `$PDK_ROOT` (sky130A), OpenROAD-flow-scripts
@@ -83,7 +87,7 @@ project's sign-off command. Its last line is the verdict: **only `SIGNOFF PASS` 
 
 | path | what |
 |---|---|
-| `cells/NAME/NAME.sch` | leaf cells, xschem: `ota`, `bias`, `clkgen`, `comparator`, `sc1`, `sc2`, `tune_array` (the array's units as vectored instances, each its own) |
+| `cells/NAME/NAME.sch` | leaf cells, xschem, each drawn wired: `ota`, `bias`, `vcmbuf` (the VCM buffer), `clkgen`, `comparator`, `sc1`, `sc2`, `tune_array` (the array's units as vectored instances, each its own) |
 | `cells/resonator.spice`, `cells/sharne.spice` | the SPICE levels above them |
 | `cells/sharne_ctrl_cosim.spice` | the logic's d_cosim view for the long runs |
 | `rtl/` | `sharne_ctrl.sv`, its synthesis, the transistor view's generator, the OpenROAD flow script |
@@ -92,6 +96,7 @@ project's sign-off command. Its last line is the verdict: **only `SIGNOFF PASS` 
 | `tests/` | pytest tests of the measurements, the logic's benches, cases and planted faults |
 | `tools/codes_stats.py` | the statistics of the codes_ok judge on seeded loops, from which the top record's length is chosen |
 | `tools/results.py` | collects a sign-off run's figures and times into docs/results.md (which it generated) |
+| `tools/crossings.py`, `crossings/crossings.toml` | `make crossings`: the crossings beyond CI's corners and the table it writes, docs/crossings.md |
 | `signoff/` | the configuration, the locked limits (a copy) and the pending list |
 | `docs/` | design notes, the review table, block interfaces, results |
 | `docs/second-review.md` | cases of the second review of the plan |

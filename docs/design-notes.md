@@ -434,3 +434,97 @@ ss 70 C and 109.4 at ff 70 C, 436 in all; the whole run about 575 CPU-minutes, a
     to 0.75 us after PD falls (cells of commit 6f31b63, all four corners), after the edge at 5.5 us. READY rises at
     22.0 us (tt, ss 0 C, ff 70 C), in simulation clock 44, one clock after the 32 reset clocks that
     sharne/record.py and benches/top.py assume (clock 43).
+
+## Offsets under mismatch and switch conductance (F4, F6)
+
+39. **Offsets under mismatch (F4): `benches/offset.sp`, rows comparator_offset_sigma and ota1_offset_sigma.**
+    One deck a mismatch sample. The comparator with clkgen's phases and each sum node as tune_array draws it
+    (Cyq's 48 units from a plate that samples the source x in phase 1 and returns to VCM in phase 2, 39 units at
+    VCM, the lvt reset switch, 10 fF of wiring), so the sum nodes float when the strobe fires. Runs of one clock
+    from the DC point, HOLD high there; a bisection over x from +-40.96 mV in ten runs to a bracket of 0.083 mV
+    at the sum nodes; cmp_offset_mv is SUMP - SUMN read 0.5 ns before the strobe, mid-way across the last
+    bracket. ota1_offset_mv: V(INP) - V(INN) of OTA1 at a DC point in cell 1's phase-2 network (stab's, with its
+    bias block and the CMFB's settle point): the integrator has no offset cancellation, so this is what each
+    phase 2 leaves on the top plates. Found on the way (scratch runs in build/h5/exp and build/h5/ver):
+    - *A one-clock run never strobed.* With HOLD low the comparator's hold latch has two DC solutions, and the
+      DC point took the held one in some runs (no strobe rise in phase 2). Fix: HOLD high at the DC point and
+      released 2 ns after CLK's first rise, as the sequencer releases it.
+    - *The trip depends on the last decision, and more on the tolerance.* An input 0.58 mV below zero decided 1
+      after a 0 and 0 after a 1 (a sequence run at reltol 1e-5, chgtol 1e-16), so a slow ramp, as first tried,
+      finds only the trip after a 0. On two samples at reltol 1e-4, chgtol 1e-15 the trips after a 0, after a 1
+      and from the held state lay within 0.17 mV (0, 0.085 mV between the first two). At reltol 1e-3 and chgtol
+      1e-14 a two-trip version of the deck showed up to 0.34 mV between them and put single trips up to three
+      steps off the tight runs. Fix: chgtol 1e-15 (reltol 1e-3, Gear, 50 ns steps), which came within one step
+      of the tight runs (samples 4 and 13 of the signoff run: -3.199 mV equal; 1.400 against 1.315 mV), and one
+      decision a run from the held state. Known answer, nominal devices (`--samples 0`, build/h5/offset_nom):
+      -0.043 mV and 0.000 mV, the symmetric circuits' zero within half a step (33 s of CPU).
+    - *Result.* `signoff sim signoff/sharne.toml offset --corner tt_1v80_27C --samples 30 -j 2 --out
+      build/h5/offset_tt` (2026-12-21): comparator sigma **1.22 mV** (mean -0.04, range -3.20 to +2.09 mV),
+      met (1.5); OTA1 sigma **0.587 mV** (mean -0.13, range -1.41 to +1.38 mV), **missed** (0.5). CPU (time(1)
+      around that command, two runs side by side on a shared machine): 16 min 55 s for 30 samples, 34 s a
+      sample, against the aim of 30 s; each sample is the DC point and ten 400 ns runs of about 500 points.
+      Open: OTA1's offset over its budget (the plan's F4 budget, k set with both offsets at 3 sigma); charge
+      injection of the phase switches is not in either figure.
+
+40. **Switch conductance (F6): `benches/switches.sp`, row switch_tau_max (10 ns, every corner).** A .dc sweep
+    of every kind of switch as the netlists draw it, gates at the rails, 1 mV across: least on-conductance over
+    its range (plates 0 to VDD; states, top plates, sum nodes and the VCM switches VCM +- 0.45 V; the NMOS-only
+    virtual-ground switches VCM +- 0.1 V, since they settle at the OTA's input; the DAC's rail switches at their
+    rail), and tau with the MIM capacitance of the node it drives (unit 53.0 fF at nominal cap, 61.3 fF at high;
+    Elmore sums along the banks' sign, bus and group switches; the CMFB's pair in series). At ss 1.71 V 0 C
+    (`signoff sim ... switches --corner ss_1v71_0C --samples 0 --out build/h5/switches_ss_1v71_0C`), g_min in
+    uS and tau in ns: u (sc1's input gate, n 1 / p 2 um, 2 units) 121, 1.0; tg2 (24 units) 265, 5.6; tg4 (Cx21)
+    582, 2.5; bank 291, 9.3; sumq 1828, 1.6; sumbank 1045, 2.7; top1 (91 units) 582, 9.6; top2 (48 units) 265,
+    11.1; sumrst (87 units) 265, 20.2; vg1 (W 8 um, 91 units) 238, 23.4; vg2 (W 4 um, 48 units) 96.5, 30.5;
+    dacup 196, 0.63; dacdn 451, 0.27; rst (24 units) 120, 12.2; cmfb (4 units) 11.5, 21.3. Every lvt gate
+    conducts across its range; the least conductance sits 0.07 to 0.12 V above VCM (the virtual-ground
+    switches' at the top of their range). tau_ns_max: **30.5 ns at ss 0 C and 17.2 ns at ss 70 C, missed**;
+    9.47 ns at tt and 5.87 ns at ff 70 C, met. A branch's top and bottom switches add (Elmore): cell 1 in
+    phase 1 top1 + bank 18.8 ns, in phase 2 vg1 + bank 32.7 ns; cell 2 vg2 + tg2 36.1 ns (ss 0 C). The 10 ns
+    line is a per-switch budget; the settle bench, with vg1 in the loop, gives 113 ns at ss 0 C against its
+    150. Open: vg2, vg1, sumrst, cmfb, rst and top2 are over 10 ns at ss 0 C; about 4 s of CPU a corner.
+
+## Repairs after the first landing's review
+
+41. **Power-down leakage came from standard-Vt PMOS (R5).** 314.8 nA at ff 70 C 1.89 V in the CI run of 86fca69:
+    the VCM divider's top switch (W 8), BIAS_OK's driver (W 2), the PD inverter, the RSTB inverters of both
+    cells and the DAC pull-ups with their inverters each held VDD off with a standard-Vt device at Vgs = 0.
+    Fix: those devices are pfet_01v8_hvt (the VCM buffer's header too). `signoff sim signoff/sharne.toml pd
+    --corner ff_1v89_70C` then gave 4.77 nA before the buffer and 5.49 nA with it (hand runs), under the 20 nA
+    stretch row.
+42. **The settle figure took its final value from the phase's own end (R8).** Fix: clock 6's phase 2 is held
+    for 3 us and v1 at its end is the final value; the post refuses a phase shorter than 2 us. Known-answer
+    tests: a 0.2% tail of 1 us reports 1.2 us, a 0.3% tail of 300 ns reports 538 ns. ss 70 C: 127 ns (hand run;
+    the bench's CPU rose from 3.2 to 4.6 minutes for the longer record).
+43. **The ring-down ran on PULSE phases with typical timing at every corner (R9).** Fix: clkgen drives them from
+    the bench's clock. ss 70 C: cf 0.0133 % of fs, r 0.99802 (hand run, 11.9 CPU-minutes against 6.2 for the
+    PULSE phases at tt: clkgen's 84 devices and its real edges).
+44. **No wiring capacitance anywhere (R7).** Fix: an estimate beside each sensitive node, with its length and
+    0.1 fF/um (a minimum-width met1/met2 line with its neighbours): the eight phase lines 40 fF, v1 and v2
+    30 fF, the virtual grounds 6 and 4 fF, TOP1 8 fF, the sum nodes 10 fF, D/DB 20 fF (cells/resonator.spice),
+    the bank buses 15 fF (tune_array), the latch outputs 3 fF (comparator), the bias lines 40 fF (bias), the
+    folding and CMFB nodes 3 to 4 fF (ota), the branch plates 5 fF (sc1, sc2), VCM 0.2 pF (vcmbuf).
+45. **With the wire loads, the comparator's output latch lost its bit at the end of phase 2 in the simulation.**
+    After the repairs, a top run at tt (all nine codes, hand run) failed every code: the decisions were right
+    against the sum nodes, but DOUT held a 1 for one clock only, so the loop criterion found k_dac 0.04 to
+    0.27 of k and 19 to 46 decisions against y. A rerun with the comparator's nodes saved: across P2D's fall
+    (3.8 to 4.1 ns after CLK rises, where the strobe ends and the hold latch hands its keeper from one
+    transmission gate to the other) ngspice took 0.36 to 0.43 ns steps, and in one of them the hold node fell
+    from 1.8 to 0.07 V and reset the decided SR latch. With a breakpoint every 0.05 ns there, or every 0.15 ns
+    from 0.6 ns before to 1.2 ns after P2D's fall, the hold node stays above 1.75 V and the latch holds in every
+    clock (the same deck, clocks 45 to 51). The circuit was unchanged from the run of ss 70 C that passed, so
+    this is the time-step artefact of the tool notes, which the changes since the last CI run (where tt passed) brought to this edge. Fix in the bench: that 0.15 ns grid
+    in every clock of the record, from the corner's own timing run (P2D's fall is measured there). The run's
+    own soundness check did not see it (every decision was right, and DOUT's change fell inside its window):
+    the top bench now also compares DOUT with the comparator's own decision (D and DB 5 ns before the next
+    rising edge) in every clock, and a code whose DOUT differs fails (tests/test_posts.py).
+46. **READY one clock later in the macro with the new wake count (R14).** The bias block opens its IBIAS input in
+    power-down, so BIAS_OK rises 0.72 to 0.75 us after PD's release, after the first rising edge: READY now rises
+    on edge 33 after PD's release. The top bench's record starts there (sharne/record.py), and a run whose
+    READY comes on another clock is refused.
+47. **The running loop's fitted radius at ss with the VCM buffer.** Codes 6, 7 and 8 at ss 70 C (hand run of
+    benches/top.py with the buffer, wire loads and hvt repairs, judged at the same absolute record): r 1.0028,
+    1.0022 and 1.0029 (standard error 0.0008 to 0.0010), against 1.0036 to 1.0052 before the buffer; code 7 now
+    passes. The ring-down at ss 70 C gives 0.998. Tried: the sampling instant of u in the fit (SAMPLE_U from
+    0.50 to 0.53 clock, since the phases come 10 to 12 ns late at ss) moved r at codes 7 and 8 by under 0.001:
+    not the cause. Open; the OTA's gain over the swing is the next suspect.
