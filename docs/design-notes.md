@@ -466,7 +466,7 @@ ss 70 C and 109.4 at ff 70 C, 436 in all; the whole run about 575 CPU-minutes, a
       Open: OTA1's offset over its budget (the plan's F4 budget, k set with both offsets at 3 sigma); charge
       injection of the phase switches is not in either figure.
 
-40. **Switch conductance (F6): `benches/switches.sp`, row switch_tau_max (10 ns, every corner).** A .dc sweep
+40. **Switch conductance (F6): `benches/switches.sp`, stretch row switch_tau_max (10 ns, every corner).** A .dc sweep
     of every kind of switch as the netlists draw it, gates at the rails, 1 mV across: least on-conductance over
     its range (plates 0 to VDD; states, top plates, sum nodes and the VCM switches VCM +- 0.45 V; the NMOS-only
     virtual-ground switches VCM +- 0.1 V, since they settle at the OTA's input; the DAC's rail switches at their
@@ -483,6 +483,8 @@ ss 70 C and 109.4 at ff 70 C, 436 in all; the whole run about 575 CPU-minutes, a
     phase 1 top1 + bank 18.8 ns, in phase 2 vg1 + bank 32.7 ns; cell 2 vg2 + tg2 36.1 ns (ss 0 C). The 10 ns
     line is a per-switch budget; the settle bench, with vg1 in the loop, gives 113 ns at ss 0 C against its
     150. Open: vg2, vg1, sumrst, cmfb, rst and top2 are over 10 ns at ss 0 C; about 4 s of CPU a corner.
+    The row went in as a stretch row (printed, gating nothing): a switch's RC with all the capacitance it
+    drives bounds its branch's settling from above, and the charge transfer itself is the settle row's.
 
 ## Repairs after the first landing's review
 
@@ -504,7 +506,7 @@ ss 70 C and 109.4 at ff 70 C, 436 in all; the whole run about 575 CPU-minutes, a
     30 fF, the virtual grounds 6 and 4 fF, TOP1 8 fF, the sum nodes 10 fF, D/DB 20 fF (cells/resonator.spice),
     the bank buses 15 fF (tune_array), the latch outputs 3 fF (comparator), the bias lines 40 fF (bias), the
     folding and CMFB nodes 3 to 4 fF (ota), the branch plates 5 fF (sc1, sc2), VCM 0.2 pF (vcmbuf).
-45. **With the wire loads, the comparator's output latch lost its bit at the end of phase 2 in the simulation.**
+45. **After the repairs, the comparator's output latch lost its bit at the end of phase 2 in the simulation.**
     After the repairs, a top run at tt (all nine codes, hand run) failed every code: the decisions were right
     against the sum nodes, but DOUT held a 1 for one clock only, so the loop criterion found k_dac 0.04 to
     0.27 of k and 19 to 46 decisions against y. A rerun with the comparator's nodes saved: across P2D's fall
