@@ -364,6 +364,22 @@ same instants): 76.8 minutes in all (4,609 s; `signoff run` 4,559 s), SIGNOFF OP
 the run of 9682c40 (docs/results.md); the top bench took 113.4 CPU-minutes at tt, 108.4 at ss 0 C, 104.8 at
 ss 70 C and 109.4 at ff 70 C, 436 in all; the whole run about 575 CPU-minutes, against the 200 aimed at.
 
+The same, in `bash .ci/run` on a clean clone of commit cf8b0f7 (2026-12-21, started 21:56 UTC, 8 cores, HOME
+empty, nothing else running; after the repairs of this review, with the VCM buffer, the wire estimates, the
+wake's cases and the offset, switch and OTA-gain benches): **88 minutes in all** (`signoff run` 5,286 s), over
+the 30 aimed at and within CI's 120. Its verdict was SIGNOFF FAIL for one item only: the planted logic fault's
+build (the decode's >= slip made an output constant, whose tie cell the transistor view refuses); the next
+commit replaces that fault (the hold flop taking READY), checked by hand on a clean clone: the patch applies,
+`make ctrl` builds, and the logic bench then fails 8,531 of 8,677 checks. The sign-off's own fault check on it
+was not run (it first reruns the whole specification as its clean baseline). Every row was met or
+open. Wall time of each bench's run folder (docs/results.md): top 56 to 58 minutes a corner, started about
+30 minutes in (the tool does not start the benches in the file's order); ringdown 13 to 18 minutes a sample;
+wake 11 to 16 a corner and 33 at tt (its three cases); pd 5 to 6; settle about 5; active 16; offset about 1 a
+sample (30); flow 4; stab, switches, ota_gain, ntf, logic and reset seconds. CPU: the top bench printed 98.8
+(ff 70 C), 104.3 (ss 0 C), 103.4 (ss 70 C) and 104.3 (tt) minutes, 411 in all; the others print none, and from
+their wall times in the loaded run the whole is about 680 CPU-minutes, against the 200 aimed at (R12 open:
+signoff/pending, cpu-budget). On a 2-core machine it would not finish within CI's two hours.
+
 ## VCM buffer (vcmbuf)
 
 37. **VCM is now driven by a buffer; the divider is only its reference (R6, note 27).** `cells/vcmbuf`: a
@@ -496,7 +512,8 @@ ss 70 C and 109.4 at ff 70 C, 436 in all; the whole run about 575 CPU-minutes, a
     stretch row.
 42. **The settle figure took its final value from the phase's own end (R8).** Fix: clock 6's phase 2 is held
     for 3 us and v1 at its end is the final value; the post refuses a phase shorter than 2 us. Known-answer
-    tests: a 0.2% tail of 1 us reports 1.2 us, a 0.3% tail of 300 ns reports 538 ns. ss 70 C: 127 ns (hand run;
+    tests: a 0.2% tail of 1 us reports 1.2 us, a 0.3% tail of 300 ns reports 538 ns. ss 70 C: 127 ns (hand run
+    before the VCM buffer and the wire estimates; 153.8 ns after them, note 48: over the 150 ns row, pending;
     the bench's CPU rose from 3.2 to 4.6 minutes for the longer record).
 43. **The ring-down ran on PULSE phases with typical timing at every corner (R9).** Fix: clkgen drives them from
     the bench's clock. ss 70 C: cf 0.0133 % of fs, r 0.99802 (hand run, 11.9 CPU-minutes against 6.2 for the
@@ -529,4 +546,51 @@ ss 70 C and 109.4 at ff 70 C, 436 in all; the whole run about 575 CPU-minutes, a
     1.0022 and 1.0029 (standard error 0.0008 to 0.0010), against 1.0036 to 1.0052 before the buffer; code 7 now
     passes. The ring-down at ss 70 C gives 0.998. Tried: the sampling instant of u in the fit (SAMPLE_U from
     0.50 to 0.53 clock, since the phases come 10 to 12 ns late at ss) moved r at codes 7 and 8 by under 0.001:
-    not the cause. Open; the OTA's gain over the swing is the next suspect.
+    not the cause. In the clean-clone CI run of commit cf8b0f7 (with the step-control fix of note 45) both ss corners
+    give codes_ok 5 (codes 0, 6, 7 and 8 fail, the fitted radius 1.0017 to 1.0029; codes 1 to 5 pass inside the widened
+    box at 1.0010 to 1.0022), while tt and ff 70 C give 0.9984 to 0.9995 at every code: a shift of about +0.003 at
+    ss at every code. Open; the OTA's gain over the swing, 56.9 dB at ss 70 C (note 48), is the next suspect.
+
+## The OTA's gain over its swing
+
+48. **DC gain 57 to 66 dB at 0.4 V a side, against the plan's 72 dB.** `benches/ota_gain.sp` (row
+    ota_gain_at_swing): the OTA with its bias block and the VCM buffer, outputs held at VCM +- vd/2 by DC-only
+    loops, the least gain over vd = -0.8 to +0.8 V in 17 points. On the old OTA (build/h6/gain0_*): 66.2 dB (tt),
+    64.5 (ss 0 C), 56.9 (ss 70 C), 66.2 (ff 70 C); 75.7 to 76.6 dB at the centre. ota_char's old part A read at
+    10 kHz, above the dominant pole once the gain passes about 70 dB (73.0 against 76.3 dB at the centre, tt), and
+    its 0.7 V point lost its DC point unseen (-166 dB in the log, and gain_min_db printed empty); the bench reads at 1 Hz
+    (1 GH loops) and refuses a point whose DC output misses its target by 10 mV; ota_char now gives only the
+    supply current in part A. Cause: at 1.26 V out (ss 70 C) the PMOS cascode had 0.16 V against its Vdsat of
+    0.18 V (gds 111 uS) while its top source held 0.30 V, and the NMOS cascode at 0.455 V out had 0.18 V (Vdsat
+    0.125 V) over sinks at 0.29 V. Scratch sweeps (build/h6/sw): VCP or VCN from ideal sources, at best 64.6 dB at
+    ss 0 C; wider or longer cascodes, a longer pair, 40 uA cascodes, at best 66.5 dB. Fix: gain boosting, below.
+    Also on the old OTA: settle 153.8 ns at ss 70 C (build/h6/settle0_ss_1v71_70C, over the 150 row already), and
+    the clocked output CM 14.9 mV from VCM at tt (ota_char), 16.8 mV at ss 0 C: the top sources' 20 um fingers
+    carried 92.4 uA where the bias unit's 40 um finger gives 9 x 10.1 uA, 1.5% high.
+49. **(The gain-boosted OTA of notes 49 to 51 is not in the committed circuit: it waits for its whole-macro runs, top, wake, active, pd and ringdown; signoff/pending.) Attempt 1: four boost amplifiers, no compensation; the PMOS boost loop rang.** Five-transistor boost
+    amplifiers on all four cascodes (1 uA a side), FP, FN held at REFP and NP, NN at REFN from replicas of the
+    bias block's cascodes, cascodes at L 0.5, fingers at the bias units' widths. Gain 94.9 (tt), 82.7 (ss 0 C),
+    87.0 (ss 70 C), 96.7 dB (ff 70 C); at ss 0 C G5 sat only 0.08 V above the boost pair's tail (90.8 dB with
+    M5's body on its source). Stab at ss 70 C: OTA 2's loop gain rose again to +4.5 dB at 63 MHz (pm_dm -45.9
+    deg); settle at ss 70 C never settled (oscillation). Cause: the PMOS boost loop's unity gain (30 uS on about
+    0.1 pF of gate) sat at its second poles (the mirror, FP). Fix: a dominant pole at G5, G6.
+50. **Attempt 2: 2 uA a side, 0.2 pF at G5, G6; settling too slow.** Gain 96.5, 92.0, 90.3, 96.9 dB; pm_dm 73.7,
+    75.9, 76.1, 71.9 deg, no peaking; settle 158.0 ns at ss 70 C, a clean exponential of tau 19 ns, as before the
+    boost; 196.8 uA. Cause: the pair's gm (40 uA a side) sets the settling, and the boost took the current left.
+    Fix: a different split of the core's current.
+51. **Attempt 3, kept: pair 60 uA a side, cascodes 30 uA, top sources 90 uA; PMOS boost 1 uA a side with 0.3 pF.**
+    On the way (scratch, ss 70 C): tail 100 uA, top 90: 138 ns, 196 uA; top 80: 138.6 ns, 176.6 uA; a pair of W
+    300: 138.4 ns, no better; tail 120 with 2 uA a side in the PMOS boost and 0.2 pF: 126 ns but pm_dm 59.7 deg at
+    ff (OTA 2, the boost's doublet under its 47 MHz crossover), 0.4 pF 66.0 deg; 1 uA a side with 0.3 pF: 66.3
+    deg and 192 uA, kept. Figures (`signoff sim signoff/sharne.toml BENCH --corner C --samples 0`, build/h6/a1_*):
+    gain_min_db 98.9 (tt), 95.3 (ss 0 C), 94.0 (ss 70 C), 99.4 (ff 70 C); pm_dm_deg 67.5, 69.9, 70.4, 65.4;
+    pm_cm_deg 95.9, 99.1, 98.2, 94.5; pm_vcm_deg 81.9 to 83.2; settle_ns 91.2 (tt), 122.6 (ss 70 C). ota_char at
+    tt (build/h6/char1_tt): 192.3 uA at the VDD pin (184.9 before), output CM 2.8 mV from VCM, part B's step 46 ns
+    (65 before), phase-1 recovery 104 ns (178). Scratch copies of ota_char at the other corners (DC start instead of
+    uic, whose first step fails at ss 0 C on the old OTA too; the deck's lvt gate in one finger, as its 2 um
+    fingers at L 0.15 take a model bin with negative Pclm at ff): 191.9 to 192.6 uA, output CM 6.1 mV (ss 0 C),
+    5.5 (ss 70 C), 0.3 (ff 70 C). OTA1 offset, scratch estimate with the offset bench's OTA network (30 fixed
+    seeds at tt, build/h6/offx.py, not the bench): sigma 0.47 mV against 0.57 mV for the old OTA in the same deck.
+    The bias block is unchanged. Not run: top, wake, active, pd, ringdown, offset. Open: 8 uA of the 200 uA
+    budget left; the macro's active current rises by about 15 uA (two OTAs); power-down leakage of the new
+    branches (each behind an off tail or source) not yet measured by the pd bench.
