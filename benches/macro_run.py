@@ -26,8 +26,6 @@ sys.path.insert(0, HERE)
 
 import top  # noqa: E402
 
-T = 500e-9
-PD_RELEASE = 5.1e-6
 # case: (PD's PWL corners, the reference's sink, stop time). Sleeps: PD rises 48.1 us in (phase 1 of clock 96)
 # and 71.35 us in (phase 2 of clock 142), each released 2 us later.
 WAKE_CASES = {
@@ -62,7 +60,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("name", choices=["wake", "active"])
     parser.add_argument("--corner", choices=sorted(top.CORNERS), default="tt", help="by hand only")
-    parser.add_argument("--all-cases", action="store_true", help="the wake's four cases at any corner")
+    parser.add_argument("--all-cases", action="store_true", help="the wake's sleep, late and absent cases at any corner")
     args = parser.parse_args()
     folder, vdd, header, netlist = top.run_views(args.name, args.corner)
     ctrl = top.cosim_view(folder)

@@ -29,7 +29,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 import numpy as np  # noqa: E402
 
-from sharne import wave  # noqa: E402
+from sharne import decide, wave  # noqa: E402
 
 T = 500e-9
 NAMES = ("ready", "vcm", "v1p", "v1n", "v2p", "v2n", "vcn", "vcp", "d", "db", "ipn", "ipp", "dout", "pd", "bias_ok")
@@ -45,10 +45,8 @@ def read(path):
 
 
 def crossings(time, x, level, rising):
-    """Instants where x crosses level (rising or falling), linearly interpolated."""
-    above = x > level
-    idx = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    return [float(time[i] + (level - x[i]) * (time[i + 1] - time[i]) / (x[i + 1] - x[i])) for i in idx]
+    """Instants where x crosses level (rising or falling), linearly interpolated (sharne.decide.edges)."""
+    return [float(t) for t in decide.edges(time, x, level, rising=rising)]
 
 
 def first_edge_after(t):
