@@ -1,8 +1,10 @@
-* ota_char: OTA characterisation - supply current, DC gain over the output swing, then a clocked Longo-cell transient
-* (cell 1 loads) for SC-CMFB start-up, output common mode, phase-2 settling of a 0.8 V differential step and phase-1
-* recovery after the next stage's sampling capacitors connect. Unit capacitor: cap_mim_m3_1 W=5 L=5.
-* Part A (gain): DC output set by 1 MH loops through offset sources (outputs at VCM +-vd/2), CMFB node held at its
-*   switched steady state by a DC-only path (as in stab.sp); gain = vout_dm/vin_dm at 10 kHz.
+* ota_char: OTA characterisation - supply current, then a clocked Longo-cell transient (cell 1 loads) for SC-CMFB
+* start-up, output common mode, phase-2 settling of a 0.8 V differential step and phase-1 recovery after the next
+* stage's sampling capacitors connect. Unit capacitor: cap_mim_m3_1 W=5 L=5.
+* Part A (supply current): the OTA with phase 2 held, outputs held at VCM by 1 MH loops, CMFB node held at its
+*   switched steady state by a DC-only path (as in stab.sp); its whole VDD current through vida (core, boost
+*   amplifiers and replicas). The DC gain over the output swing is benches/ota_gain.sp (read well below the
+*   dominant pole; the 10 kHz figure this part once printed sat above it once the gain passed about 70 dB).
 * Part B (transient): real clocks (1 ns edges, 5 ns gaps, 100 Ohm drivers), kit-transistor switches, CMC starts at 0 V.
 *   Cell: Cf = 24, Cr = 24 (samples the opposite output in phase 1, dumps in phase 2), Cin = 24 (samples +-0.4 V
 *   differential in alternate clocks), 18 more units on each virtual-ground node (90 in all), 102 more units of next-stage
@@ -23,12 +25,13 @@ xvcm vdd vss vref vbn vcn pd vcm vcmbuf
 * starting guesses for the bias nodes (the operating point is found from them; nothing is forced)
 .nodeset v(vbn)=0.65 v(vcn)=1.0 v(vcp)=0.85 v(vbp)=0.63 v(vcm)={vdd/2}
 
-* ---------- Part A: open-loop gain over swing (ota xa, phase 2 held) ----------
+* ---------- Part A: supply current (ota xa, phase 2 held, its VDD through vida) ----------
 vp2a p2a 0 {vdd}
 vp2ba p2ba 0 0
 vp1a p1a 0 0
 vp1ba p1ba 0 {vdd}
-xa vdd vss ina_p ina_n oa_p oa_n vcm vbn vcn vcp vbp p1a p1ba p2a p2ba ota
+vida vdd vdda 0
+xa vdda vss ina_p ina_n oa_p oa_n vcm vbn vcn vcp vbp p1a p1ba p2a p2ba ota
 cla_p oa_p 0 2p
 cla_n oa_n 0 2p
 vsha_p oa_p fa_p dc 0
@@ -107,28 +110,10 @@ set noaskquit
 op
 let itot = -i(vdd)*1e6
 echo supply_ua_total = $&itot
-let iota = -i(vdd) + i(vsha_p)*0
-* current of one OTA: part A OTA's VDD current is not separable here; read the devices instead
-let ia = @m.xa.xm3.msky130_fd_pr__pfet_01v8[id] + @m.xa.xm4.msky130_fd_pr__pfet_01v8[id]
-let iau = ia*1e6
+* current of one OTA: part A's whole VDD pin (current from vdd through vida into the OTA)
+let iau = i(vida)*1e6
 echo ota_supply_ua = $&iau
 echo vcm = $&v(vcm) vbn = $&v(vbn) vcn = $&v(vcn) vcp = $&v(vcp) vbp = $&v(vbp) bias_ok = $&v(bias_ok)
-let gmin_db = 1000
-let g0 = 0
-foreach vd 0 0.2 0.4 0.5 0.6 0.7 0.75 0.8 -0.2 -0.4 -0.5 -0.6 -0.7 -0.75 -0.8
-  alter @vsha_p[dc] = $vd/2
-  alter @vsha_n[dc] = -$vd/2
-  ac lin 1 1e4 1e4
-  let g = db((v(oa_p)-v(oa_n))/(v(ina_p)-v(ina_n)))
-  echo gain vd $vd V: $&g dB (outp $&v(oa_p) outn $&v(oa_n))
-  let g0 = g
-  if g0 < gmin_db
-    let gmin_db = g0
-  end
-end
-echo gain_min_db = $&gmin_db
-alter @vsha_p[dc] = 0
-alter @vsha_n[dc] = 0
 * part A's DC-only elements become plain wires/small caps for the transient (stiff 1 MH/1 F loops otherwise)
 alter lfa_p 1e-9
 alter lfa_n 1e-9
