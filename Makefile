@@ -1,8 +1,10 @@
 # Sharne: build the views that sign-off simulates, run the tests, run the main job.
-#   make            netlists of every leaf cell and the logic's views
+#   make            netlists of every leaf cell, the logic's views and the tuning array's layout
 #   make test       the project's own tests (pytest)
 #   make main       the transistor-level modulator at typical at CODE=$(CODE): figures and a spectrum PNG
 #   make signoff    the whole sign-off (signoff run), about an hour on 8 cores
+#   make layout     the tuning array's layout (layout/tune_array.tcl in batch Magic) to build/layout/tune_array.mag
+#   make layout-png docs/layout.png from the drawn array (tools/layout_png.py, KLayout's Python)
 #   make crossings  each block's shortest bench at the corners beyond CI's, to docs/crossings.md (by hand)
 #   make wake-cases the wake's sleep and IBIAS cases at the corners where CI runs only the plain wake
 #   make top-long   the top bench at typical with the plan's 32 + 256-clock record, by hand (hours)
@@ -14,8 +16,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CODE ?= 4
 CROSSINGS_LABEL ?= Run: make crossings on $(shell date -u +%F) at commit $(shell git rev-parse --short HEAD 2>/dev/null), $(shell nproc) cores.
 
-.PHONY: all netlists test main tools signoff crossings wake-cases top-long clean
-all: netlists ctrl
+.PHONY: all netlists test main tools signoff layout layout-png crossings wake-cases top-long clean
+all: netlists ctrl layout
 
 netlists: $(NETLISTS)
 
@@ -32,7 +34,7 @@ test: tools all ctrl-test
 	python3 -m pytest -q tests
 
 # the tools the views, tests and main job run; the Python packages they import are installed if absent
-TOOLS := ngspice xschem yosys iverilog vvp python3
+TOOLS := ngspice xschem yosys iverilog vvp magic python3
 tools:
 	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 	@test -d $(PDK_ROOT)/sky130A || { echo "missing kit: $(PDK_ROOT)/sky130A"; exit 1; }
@@ -45,6 +47,18 @@ main: tools all
 
 signoff: all
 	signoff run signoff/sharne.toml
+
+# the tuning array drawn by its Magic script with the kit's rc file; its sign-off is signoff/tune_array.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/tune_array.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tune_array.tcl < /dev/null > build/layout/tune_array.log 2>&1
+	@test -s build/layout/tune_array.mag || { echo "Magic wrote no build/layout/tune_array.mag (build/layout/tune_array.log)"; exit 1; }
+
+PYTHON_EXE ?= python3
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py
 
 # each block's shortest bench at the crossings beyond CI's corners (crossings/crossings.toml), by hand:
 # about 40 minutes on 8 cores; the table, failures too, goes to docs/crossings.md
