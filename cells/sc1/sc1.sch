@@ -352,3 +352,18 @@ C {lab_pin.sym} 100 2580 0 0 {name=lwvBDP sig_type=std_logic lab=VSS}
 C {capa.sym} 300 2550 0 0 {name=CWBDN m=1 value=5f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 300 2520 0 0 {name=lwBDN sig_type=std_logic lab=BDN}
 C {lab_pin.sym} 300 2580 0 0 {name=lwvBDN sig_type=std_logic lab=VSS}
+T {Estimated unit fringe: the drawn tuning array's extraction gives each 5 x 5 um unit 2.55 fF from its top plate to its own bottom plate,
+beside the model's area capacitance (the same for every unit). Until this cell is drawn with the same unit, each group of units carries it here,
+so that its ratios to the array's units (Cin and Cdac against Cf1) are those of the drawn units: 2 units, 5.1 fF.} -400 2700 0 0 0.3 0.3 {}
+C {capa.sym} -300 2840 0 0 {name=CUINP m=1 value=5.1f footprint=1206 device="unit fringe estimate"}
+C {lab_pin.sym} -300 2810 0 0 {name=luCUINPt sig_type=std_logic lab=TOP1P}
+C {lab_pin.sym} -300 2870 0 0 {name=luCUINPb sig_type=std_logic lab=BIP}
+C {capa.sym} -100 2840 0 0 {name=CUINN m=1 value=5.1f footprint=1206 device="unit fringe estimate"}
+C {lab_pin.sym} -100 2810 0 0 {name=luCUINNt sig_type=std_logic lab=TOP1N}
+C {lab_pin.sym} -100 2870 0 0 {name=luCUINNb sig_type=std_logic lab=BIN}
+C {capa.sym} 100 2840 0 0 {name=CUDACP m=1 value=5.1f footprint=1206 device="unit fringe estimate"}
+C {lab_pin.sym} 100 2810 0 0 {name=luCUDACPt sig_type=std_logic lab=TOP1P}
+C {lab_pin.sym} 100 2870 0 0 {name=luCUDACPb sig_type=std_logic lab=BDP}
+C {capa.sym} 300 2840 0 0 {name=CUDACN m=1 value=5.1f footprint=1206 device="unit fringe estimate"}
+C {lab_pin.sym} 300 2810 0 0 {name=luCUDACNt sig_type=std_logic lab=TOP1N}
+C {lab_pin.sym} 300 2870 0 0 {name=luCUDACNb sig_type=std_logic lab=BDN}

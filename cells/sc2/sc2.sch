@@ -310,3 +310,24 @@ C {lab_pin.sym} 100 2450 0 0 {name=lwvBXP sig_type=std_logic lab=VSS}
 C {capa.sym} 300 2420 0 0 {name=CWBXN m=1 value=5f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 300 2390 0 0 {name=lwBXN sig_type=std_logic lab=BXN}
 C {lab_pin.sym} 300 2450 0 0 {name=lwvBXN sig_type=std_logic lab=VSS}
+T {Estimated unit fringe: the drawn tuning array's extraction gives each 5 x 5 um unit 2.55 fF from its top plate to its own bottom plate,
+beside the model's area capacitance (the same for every unit). Until this cell is drawn with the same unit, each group of units carries it here,
+so that cell 2's capacitors stand as drawn units would: 24 units, 61.2 fF.} -400 2560 0 0 0.3 0.3 {}
+C {capa.sym} -300 2700 0 0 {name=CUF2P m=1 value=61.2f footprint=1206 device="unit fringe estimate"}
+C {lab_pin.sym} -300 2670 0 0 {name=luCUF2Pt sig_type=std_logic lab=VG2P}
+C {lab_pin.sym} -300 2730 0 0 {name=luCUF2Pb sig_type=std_logic lab=V2P}
+C {capa.sym} -100 2700 0 0 {name=CUF2N m=1 value=61.2f footprint=1206 device="unit fringe estimate"}
+C {lab_pin.sym} -100 2670 0 0 {name=luCUF2Nt sig_type=std_logic lab=VG2N}
+C {lab_pin.sym} -100 2730 0 0 {name=luCUF2Nb sig_type=std_logic lab=V2N}
+C {capa.sym} 100 2700 0 0 {name=CUR2P m=1 value=61.2f footprint=1206 device="unit fringe estimate"}
+C {lab_pin.sym} 100 2670 0 0 {name=luCUR2Pt sig_type=std_logic lab=TOP2P}
+C {lab_pin.sym} 100 2730 0 0 {name=luCUR2Pb sig_type=std_logic lab=BR2P}
+C {capa.sym} 300 2700 0 0 {name=CUR2N m=1 value=61.2f footprint=1206 device="unit fringe estimate"}
+C {lab_pin.sym} 300 2670 0 0 {name=luCUR2Nt sig_type=std_logic lab=TOP2N}
+C {lab_pin.sym} 300 2730 0 0 {name=luCUR2Nb sig_type=std_logic lab=BR2N}
+C {capa.sym} 500 2700 0 0 {name=CUX12P m=1 value=61.2f footprint=1206 device="unit fringe estimate"}
+C {lab_pin.sym} 500 2670 0 0 {name=luCUX12Pt sig_type=std_logic lab=TOP2P}
+C {lab_pin.sym} 500 2730 0 0 {name=luCUX12Pb sig_type=std_logic lab=BXP}
+C {capa.sym} 700 2700 0 0 {name=CUX12N m=1 value=61.2f footprint=1206 device="unit fringe estimate"}
+C {lab_pin.sym} 700 2670 0 0 {name=luCUX12Nt sig_type=std_logic lab=TOP2N}
+C {lab_pin.sym} 700 2730 0 0 {name=luCUX12Nb sig_type=std_logic lab=BXN}
