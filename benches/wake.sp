@@ -53,8 +53,9 @@ Vpp ppd 0 {{vdd-0.26}}
 
 * The logic runs in d_cosim, as in the top bench: as kit transistors it needs gear at reltol 1e-4 to keep its
 * flip-flops right, which did not finish 74 clocks in 26 minutes (docs/design-notes.md). The top bench's
-* tolerances (10 uV, 0.1 nA, truncation 20 times the default) and a smooth clock with no breakpoints.
-.options reltol=1e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13 trtol=20
+* tolerances (10 uV, 0.1 nA, truncation 20 times the default) and a smooth clock with no breakpoints; KLU, as
+* in the top bench (the ring-down's fit was the same to 1e-10 with it, at 1.3 to 1.7 times less CPU).
+.options reltol=1e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13 trtol=20 klu
 .control
 set num_threads=1
 save v(READY) v(VCM) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcn) v(xdut.vcp) v(xdut.d) v(xdut.db) i(Vpn) i(Vpp) v(DOUT) v(PD) v(xdut.bias_ok)

@@ -85,7 +85,7 @@ docs/crossings.md; `make wake-cases` runs the wake bench's sleep and IBIAS cases
 CI runs only the plain wake. `make main` and `make test` first check the tools and install numpy,
 matplotlib and pytest if they are missing; `make main` prints each run's simulated time every minute.
 
-Tools it needs, all on the `chip` machine: ngspice (with XSPICE d_cosim and Icarus' ivlng), xschem, Yosys
+Tools it needs, all on the `chip` machine: ngspice (with XSPICE d_cosim and Icarus' ivlng), xschem, Magic, Yosys
 (read_slang built in), Icarus Verilog, the SKY130 kit under `$PDK_ROOT` (sky130A), OpenROAD-flow-scripts
 under `$FLOW_HOME`, Python 3 with numpy and matplotlib (and pytest for the tests), and **`signoff`**, the
 project's sign-off command. Its last line is the verdict: **only `SIGNOFF PASS` is signed off**;
@@ -97,6 +97,7 @@ project's sign-off command. Its last line is the verdict: **only `SIGNOFF PASS` 
 |---|---|
 | `cells/NAME/NAME.sch` | leaf cells, xschem, each drawn wired: `ota`, `bias`, `vcmbuf` (the VCM buffer), `clkgen`, `comparator`, `sc1`, `sc2`, `tune_array` (the array's units as vectored instances, each its own) |
 | `cells/resonator.spice`, `cells/sharne.spice` | the SPICE levels above them |
+| `layout/tune_array.tcl` | the tuning array drawn by one Magic script (`make layout`): 396 MIM units with a ring of dummies and the switches beside them; its DRC, LVS and its own row are `signoff/tune_array.toml`; every bench of the macro simulates its extraction; `docs/layout.png` (made by `make layout-png`, tools/layout_png.py) |
 | `cells/sharne_ctrl_cosim.spice` | the logic's d_cosim view for the long runs |
 | `rtl/` | `sharne_ctrl.sv`, its synthesis, the transistor view's generator, the OpenROAD flow script |
 | `benches/` | ngspice decks and the command benches of every row |
@@ -105,6 +106,6 @@ project's sign-off command. Its last line is the verdict: **only `SIGNOFF PASS` 
 | `tools/codes_stats.py` | the statistics of the codes_ok judge on seeded loops, from which the top record's length is chosen |
 | `tools/results.py` | collects a sign-off run's figures and times into docs/results.md (which it generated) |
 | `tools/crossings.py`, `crossings/crossings.toml` | `make crossings`: the crossings beyond CI's corners and the table it writes, docs/crossings.md |
-| `signoff/` | the configuration, the locked limits (a copy) and the pending list |
+| `signoff/` | the configurations (`sharne.toml`, the macro; `tune_array.toml`, the drawn array alone), the locked limits (a copy) and the pending list |
 | `docs/` | design notes, the review table, block interfaces, results |
 | `docs/second-review.md` | cases of the second review of the plan |
