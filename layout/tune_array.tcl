@@ -151,9 +151,15 @@ for {set c 0} {$c < 18} {incr c} {
 
 # ------------------------------------------------------------------ the switch band
 # Row-local heights (row r's origin at y = (6 - r) * 18.2; row 0 meets the bus field):
-#   0.16..6.44 p-gate buses (metal2, 0.5 pitch), 6.6..7.0 VDD rail, 7.25..7.65 n-tap, n-well 7.05..9.1,
+#   below 6.6 p-gate buses, 6.6..7.0 VDD rail, 7.25..7.65 n-tap, n-well 7.05..9.1,
 #   p device centred at 8.4, D bar (metal1) between the devices, n device centred at 9.85,
-#   10.52..10.92 p-tap, 11.1..11.5 VSS rail, 11.66..17.94 n-gate buses.
+#   10.52..10.92 p-tap, 11.1..11.5 VSS rail, above 11.5 n-gate buses.
+# Gate buses (metal2): a row has a bus only for a net that its own gates take, each from its left-edge line
+# to its last gate in the row. The channel between one row's VSS rail and the next row's VDD rail holds the
+# lower row's n buses (from the rail up) and the upper row's p buses (from the rail down), spread evenly
+# over the channel with the rails. In a row that takes clock phases one phase is next to the rail, and a
+# tuning or sign line stands between any two phases; the rest stand longest first, so that a bus faces a
+# longer neighbour only along its own length.
 # Slice-local x: gate contacts and their metal1 risers at 0.34..0.64, devices from 0.8 (W along x),
 # D bar to 9.8 of its last slice, the sources' join at 10.1..10.4 of it; slice pitch 10.8. A gate takes two of
 # its first slice's fourteen riser places (1.0 + 0.66 i): D at 2r, S at 2r + 1, so risers from lower rows pass
@@ -163,13 +169,29 @@ set SW 10.8
 set X0 13.0
 set yp 8.4
 set yn 9.85
-set nbus {P1D P2D P1 SAP SAN T0 T0B T1 T1B T2 T2B T3 T3B}
-set pbus {P1DB P2DB P1B SAN SAP T0 T0B T1 T1B T2 T2B T3 T3B}
-set i 0; foreach n $nbus { set nby($n) [expr {11.8 + 0.5 * $i}]; incr i }
-set i 0; foreach n $pbus { set pby($n) [expr {0.3 + 0.5 * $i}]; incr i }
-# left-edge metal3 lines
-set left {VSS VDD P1D P1DB P2D P2DB P1 P1B SAP SAN T0 T0B T1 T1B T2 T2B T3 T3B}
-set i 0; foreach n $left { set leftx($n) [expr {0.5 + 0.7 * $i}]; incr i }
+# each row's buses in their order from the rail: n up from the VSS rail, p down from the VDD rail
+set nord {
+    {P1 T3 P2D T2B T2 T1B T1 T0B T0}
+    {P1 T3B P2D T3 P1D T1}
+    {P2D T2B T2 P1D}
+    {P2D T2B T1B T1 T3}
+    {P1D T1B T1 T0B SAN SAP}
+    {P2D T0 T0B P1D SAN}
+    {T2 T0 SAP SAN}
+}
+set pord {
+    {P1B T3B P2DB T2 T2B T1 T1B T0 T0B}
+    {P1B T3 P2DB T3B P1DB T1}
+    {P2DB T2 T2B P1DB}
+    {P2DB T2 T1 T1B T3}
+    {P1DB T1 T1B T0 SAP SAN}
+    {P2DB T0B T0 P1DB SAP}
+    {T2B T0B SAN SAP}
+}
+# left-edge metal3 lines, 1 um apart in the free room left of the band; two tuning or sign lines between
+# any two clock phases
+set left {VSS VDD P1 P1B T3 T3B P1D P1DB T0 T0B T1 T1B P2D P2DB T2 T2B SAP SAN}
+set i 0; foreach n $left { set leftx($n) [expr {-4.5 + 1.0 * $i}]; incr i }
 
 # one rotated transistor: kind n or p, type (nmoslvt ...), left diffusion edge xd, centre y, W, L
 proc mos {kind type xd y w l} {
@@ -279,6 +301,35 @@ set band {
     {YSP_a YSP_b YSN_a YG1P_b YG3P_b}
 }
 set xend [expr {$X0 + 18 * $SW}]
+# the buses' places: channel r lies between row r's VSS rail and row r - 1's VDD rail (row 0's n buses have
+# free room up to 20 in their row's frame, below the bus field; row 6's p buses lie between the band's foot
+# and their rail)
+for {set r 0} {$r <= 7} {incr r} {
+    set ns [lindex $nord $r]
+    set ps [lindex $pord [expr {$r - 1}]]
+    set yb [expr {$r < 7 ? (6 - $r) * $RH + 11.5 : 0.0}]
+    set yt [expr {$r > 0 ? (7 - $r) * $RH + 6.6 : 6 * $RH + 20.0}]
+    set nc [expr {[llength $ns] + [llength $ps]}]
+    set gap [expr {($yt - $yb - 0.28 * $nc) / ($nc + 1)}]
+    # centres on a 10 nm grid, so that every via lands on the 5 nm grid
+    set i 0; foreach n $ns { set nby($r,$n) [expr {round(100 * ($yb + $gap + 0.14 + ($gap + 0.28) * $i)) / 100.0}]; incr i }
+    set i 0; foreach n $ps { set pby([expr {$r - 1}],$n) [expr {round(100 * ($yt - $gap - 0.14 - ($gap + 0.28) * $i)) / 100.0}]; incr i }
+}
+# each bus's last gate in its row; a row's gate nets must be its bus lists
+for {set r 0} {$r < 7} {incr r} {
+    set s 0
+    foreach name [lindex $band $r] {
+        if {$name eq "-"} { incr s; continue }
+        lassign $tg($name) ng pg
+        set nend($r,$ng) [expr {$X0 + $SW * $s + 0.8}]
+        set pend($r,$pg) [expr {$X0 + $SW * $s + 0.8}]
+        incr s [lindex $tg($name) 6]
+    }
+    foreach k {n p} ord {nord pord} {
+        set used [lsort [lmap e [array names ${k}end $r,*] {lindex [split $e ,] 1}]]
+        if {$used ne [lsort [lindex [set $ord] $r]]} { error "row $r: $k gates take {$used}, $ord lists {[lindex [set $ord] $r]}" }
+    }
+}
 for {set r 0} {$r < 7} {incr r} {
     set Y [expr {(6 - $r) * $RH}]
     # rails, taps, n-well and gate buses along the row
@@ -293,15 +344,17 @@ for {set r 0} {$r < 7} {incr r} {
     R psubdiff $X0 [expr {$Y + 10.52}] $xend [expr {$Y + 10.92}]
     R li [expr {$X0 + 0.07}] [expr {$Y + 10.635}] [expr {$xend - 0.07}] [expr {$Y + 10.805}]
     R psubdiffcont [expr {$X0 + 0.15}] [expr {$Y + 10.635}] [expr {$xend - 0.15}] [expr {$Y + 10.805}]
-    foreach n $nbus {
-        set yb [expr {$Y + $nby($n)}]
-        R m2 [expr {$leftx($n) - 0.2}] [expr {$yb - 0.14}] $xend [expr {$yb + 0.14}]
-        V v2 $leftx($n) $yb 0.28
+    lappend feedy(VDD) [expr {$Y + 6.8}]
+    lappend feedy(VSS) [expr {$Y + 11.3}]
+    foreach n [lindex $nord $r] {
+        R m2 [expr {$leftx($n) - 0.2}] [expr {$nby($r,$n) - 0.14}] $nend($r,$n) [expr {$nby($r,$n) + 0.14}]
+        V v2 $leftx($n) $nby($r,$n) 0.28
+        lappend feedy($n) $nby($r,$n)
     }
-    foreach n $pbus {
-        set yb [expr {$Y + $pby($n)}]
-        R m2 [expr {$leftx($n) - 0.2}] [expr {$yb - 0.14}] $xend [expr {$yb + 0.14}]
-        V v2 $leftx($n) $yb 0.28
+    foreach n [lindex $pord $r] {
+        R m2 [expr {$leftx($n) - 0.2}] [expr {$pby($r,$n) - 0.14}] $pend($r,$n) [expr {$pby($r,$n) + 0.14}]
+        V v2 $leftx($n) $pby($r,$n) 0.28
+        lappend feedy($n) $pby($r,$n)
     }
     for {set s 0} {$s < 18} {incr s} {
         set X [expr {$X0 + $SW * $s}]
@@ -331,8 +384,8 @@ for {set r 0} {$r < 7} {incr r} {
             mos p pmoslvt $xd [expr {$Y + $yp}] $wp 0.35
             set lp 0.35
         }
-        gate $xd [expr {$Y + $yn}] [expr {$Y + $nby($ng)}]
-        gate $xd [expr {$Y + $yp}] [expr {$Y + $pby($pg)}]
+        gate $xd [expr {$Y + $yn}] $nby($r,$ng)
+        gate $xd [expr {$Y + $yp}] $pby($r,$pg)
         # D bar: the two drains
         set ydb [expr {$Y + $yp + $lp / 2 + 0.03}]
         set ydt [expr {$Y + $yn - 0.105}]
@@ -351,6 +404,7 @@ for {set r 0} {$r < 7} {incr r} {
             V v1 [expr {$X + 1.5}] $yd 0.26
             R m2 [expr {$leftx($dn) - 0.2}] [expr {$yd - 0.14}] [expr {$X + 1.66}] [expr {$yd + 0.14}]
             V v2 $leftx($dn) $yd 0.28
+            lappend feedy($dn) $yd
             continue
         }
         R m1 $xd $ydb [expr {$XL + 9.8}] $ydt
@@ -375,10 +429,10 @@ for {set r 0} {$r < 7} {incr r} {
         reach $sn $xsr
     }
 }
-# left-edge lines: the full band's height; VSS on up to its bus line
+# left-edge lines: from the band's foot to their highest feed; VSS on up to its bus line
 foreach n $left {
     set x $leftx($n)
-    set y1 [expr {7 * $RH}]
+    set y1 [expr {[tcl::mathfunc::max {*}$feedy($n)] + 0.3}]
     if {$n eq "VSS"} { set y1 [expr {$liney(VSS) + 0.2}]; reach VSS $x }
     R m3 [expr {$x - 0.17}] 0 [expr {$x + 0.17}] $y1
 }

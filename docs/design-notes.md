@@ -620,9 +620,11 @@ signoff/pending, cpu-budget). On a 2-core machine it would not finish within CI'
     choosing the track; the track next to the strap is VSS and a VSS metal4 sheet covers each channel. The
     switches sit in a band below the array, one n and one p device a gate at the schematic's sizes (132
     MOSFETs, as drawn in the schematic); the top plates reach their metal4 buses above the array with VSS
-    lines between the buses. Results (`signoff run signoff/tune_array.toml`): DRC clean (the kit's KLayout
-    deck and Magic's full rules), LVS matched (528 devices, 25 ports), capacitance-only extraction 10,950 fF
-    of wiring; array_coupling (V1P/N, V2P/N onto TOP1P/N and SUMP/N, every bottom plate at AC ground) a few
+    lines between the buses; each row of the band carries only the gate buses its own devices use, each as
+    long as they need, spread between the rails, with a tuning or sign line between any two clock phases
+    (note 57). Results (`signoff run signoff/tune_array.toml`): DRC clean (the kit's KLayout deck and Magic's
+    full rules), LVS matched (528 devices, 25 ports), capacitance-only extraction 7,463 fF of wiring (10,950
+    before the buses were trimmed); array_coupling (V1P/N, V2P/N onto TOP1P/N and SUMP/N, every bottom plate at AC ground) a few
     1e-6 fF at every corner against the 2 fF aim: no aggressor comes within Magic's 8 um coupling halo of a
     victim; the bank and bus nets put under 1.2 fF in all onto any victim (largest G4P to SUMP, 0.48 fF).
     Top nodes at tt (the bench's totals, extracted against schematic): TOP1P 4969.6 against 4614.9 fF (+7.7%),
@@ -662,5 +664,12 @@ signoff/pending, cpu-budget). On a 2-core machine it would not finish within CI'
     until those cells are drawn with the same unit. CPU: 50 clocks of code 4 at tt (scratch, /work/runs/cost)
     took 175 s on the array's schematic, 232 s on its extraction, and 210 s with the extraction's 1,059
     couplings under 1 fF left out (of 1,412): the array's wiring itself costs the time steps, and the largest
-    couplings are between its own logic lines (T0 to T0B 282 fF, SAP to SAN 284 fF, P1D to P2D 138 fF along
-    the switch band's buses). Open: drawing those buses apart would cut both (signoff/pending, cpu-budget).
+    couplings were between its own logic lines (T0 to T0B 282 fF, SAP to SAN 284 fF, P1D to P2D 138 fF along
+    the switch band's metal2 buses, 13 n and 13 p buses at 0.5 um pitch through every row, the band's whole
+    width, and the left-edge feeds at 0.7 um): a phase edge also kicked the other phases through them. Fix:
+    each row carries only the buses its devices use, as long as they need, spread between the rails (gaps
+    0.57 to 1.1 um), a tuning or sign line between any two phases, the feeds 1.0 um apart in phase-separated
+    order. Logic-to-logic coupling 3,567 fF to 433 fF (between different phases 577 to 7.7 fF); TOP1P, SUMP and
+    the coupling row unchanged; DRC and LVS clean (`signoff run signoff/tune_array.toml`). The same 50 clocks
+    on an idle machine, side by side: 160.6 s on the schematic, 199.1 s on the first drawing's extraction
+    (+24%), 187.2 s on the trimmed one (+17%).
