@@ -1,5 +1,5 @@
 # Sharne: build the views that sign-off simulates, run the tests, run the main job.
-#   make            netlists of every leaf cell, the logic's views and the tuning array's layout
+#   make            netlists of every leaf cell, the logic's views, the tuning array's layout and its extraction
 #   make test       the project's own tests (pytest)
 #   make main       the transistor-level modulator at typical at CODE=$(CODE): figures and a spectrum PNG
 #   make signoff    the whole sign-off (signoff run), about an hour on 8 cores
@@ -16,8 +16,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CODE ?= 4
 CROSSINGS_LABEL ?= Run: make crossings on $(shell date -u +%F) at commit $(shell git rev-parse --short HEAD 2>/dev/null), $(shell nproc) cores.
 
-.PHONY: all netlists test main tools signoff layout layout-png crossings wake-cases top-long clean
-all: netlists ctrl layout
+.PHONY: all netlists test main tools signoff layout layout-png extract crossings wake-cases top-long clean
+all: netlists ctrl layout extract
 
 netlists: $(NETLISTS)
 
@@ -55,6 +55,12 @@ layout:
 	rm -f build/layout/tune_array.mag
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tune_array.tcl < /dev/null > build/layout/tune_array.log 2>&1
 	@test -s build/layout/tune_array.mag || { echo "Magic wrote no build/layout/tune_array.mag (build/layout/tune_array.log)"; exit 1; }
+
+# the drawn array's capacitance-only extraction, matched against its schematic, for the benches run by hand
+# (make main, make wake-cases); the sign-off extracts it itself
+extract: layout netlists
+	signoff extract signoff/tune_array.toml tune_array > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	@test -s build/extracted/tune_array.spice || { echo "signoff extract wrote no build/extracted/tune_array.spice"; exit 1; }
 
 PYTHON_EXE ?= python3
 layout-png: layout

@@ -10,7 +10,8 @@ the other corners "wake" alone, unless --all-cases (`make wake-cases` runs them 
 The deck is filled in with the corner's header, the cells' netlist, the levels above them and the logic's
 d_cosim view (the same views as the top bench), run in the run folder, and its figures printed: the lines
 "name = number" that the deck echoes, then those of benches/NAME_post.py if there is one. Under the sign-off
-tool it takes $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR; by hand, build/xschem's netlists.
+tool it takes $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR; by hand, build/xschem's netlists and the
+tuning array's extraction (build/extracted), as benches/top.py takes them.
 Exits non-zero when the simulation or the post-processing fails.
 """
 import argparse

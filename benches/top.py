@@ -11,7 +11,8 @@ Prints codes_ok (how many of the nine pass).
 
 Under the sign-off tool (a command bench) it takes $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR.
 By hand (the main job):  python3 benches/top.py --code 4 [--corner tt] [--png build/top/spectrum.png]
-takes the kit's library and build/xschem's netlists itself, prints that code's figures and draws its spectrum.
+takes the kit's library, build/xschem's netlists and the drawn tuning array's extraction (build/extracted, as
+`make` writes it) itself, prints that code's figures and draws its spectrum.
 """
 import argparse
 import concurrent.futures
@@ -271,7 +272,9 @@ def own_views(corner, folder, progress=False):
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
         for cell in CELLS:
-            path = os.path.abspath(os.path.join(ROOT, "build", "xschem", f"{cell}.spice"))
+            # the tuning array is drawn: its capacitance-only extraction, as the sign-off simulates it
+            view = ("extracted", f"{cell}.spice") if cell == "tune_array" else ("xschem", f"{cell}.spice")
+            path = os.path.abspath(os.path.join(ROOT, "build", *view))
             if not os.path.exists(path):
                 raise SystemExit(f"top: {path} is missing: run make first")
             handle.write(f".include {path}\n")
@@ -328,7 +331,7 @@ def spectrum_png(bits, code, path):
     ax.axvline(design.centre(design.a_drawn(code)), color="r", lw=0.6, ls="--")
     ax.set_xlabel("frequency / fs")
     ax.set_ylabel("dBFS per bin (Hann)")
-    ax.set_title(f"DOUT, code {code}, {d.size} clocks, transistors at tt (schematic)", fontsize=9)
+    ax.set_title(f"DOUT, code {code}, {d.size} clocks, transistors at tt (tuning array extracted)", fontsize=9)
     fig.tight_layout()
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     fig.savefig(path)
