@@ -1,8 +1,8 @@
-Sharne ringdown: the resonator open loop, one DAC kick at each of the nine codes, 20 clocks of ring-down each
-* One transient steps through CODE 0..8, 25 clocks a code: 4 clocks of RST (the code changes then),
-* one clock whose phase 2 kicks cell 1 through the DAC (d = +1), then 20 clocks of free ring-down (a fit
-* of 20 gives r and f0 within 1e-5 of r and 1e-4 % of fs of a fit of 40 on the same record at every code:
-* docs/design-notes.md, note 56). KLU: the same fit to 1e-10, 1.3 to 1.7 times less CPU.
+Sharne ringdown: the resonator open loop, one DAC kick at each of the nine codes, 10 clocks of ring-down each
+* One transient steps through CODE 0..8, 15 clocks a code: 4 clocks of RST (the code changes then),
+* one clock whose phase 2 kicks cell 1 through the DAC (d = +1), then 10 clocks of free ring-down (over
+* ten mismatch samples at tt a fit of 10 gave r within 4e-5 and f0 within 1e-3 % of fs of a fit of 20 on
+* the same records, against the rows' 0.995 and 0.1 %: docs/design-notes.md, note 56). KLU: the same fit to 1e-10, 1.3 to 1.7 times less CPU.
 * The input is at VCM through 1 kOhm a side (u = 0). The resonator alone: its eight phase lines come from
 * clkgen on the bench's clock, so they carry the corner's own gaps and delays; VCM and the OTA bias come
 * from the bias block on the 10 uA bench current.
@@ -11,7 +11,7 @@ Sharne ringdown: the resonator open loop, one DAC kick at each of the nine codes
 
 .include ../cells/resonator.spice
 
-.param T=500n clocks=25 tseg={clocks*T}
+.param T=500n clocks=15 tseg={clocks*T}
 * real edges on the bench's logic lines: 100 Ohm into the 20 fF wire and gate load of each line
 .param redge=100 cedge=20f
 
@@ -73,7 +73,7 @@ Csumn SUMN VSS 20f
 .control
 set num_threads=1
 save v(V1P) v(V1N) v(V2P) v(V2N)
-tran 25n 112.5u
+tran 25n 67.5u
 if length(time) < 10
   echo "ringdown: transient failed"
   quit 1

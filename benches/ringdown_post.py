@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Post-processing of benches/ringdown.sp: fit each code's ring-down, print the worst figures.
 
-Reads ringdown.txt (time, v1, v2) in the run folder. Clock n of segment s starts at (25 s + n) T;
+Reads ringdown.txt (time, v1, v2) in the run folder. Clock n of segment s starts at (15 s + n) T;
 v1 is held through phase 1 and read 15 ns before phase 1 ends. The kick lands in clock 4's phase 2,
-so clocks 5..24 are the free ring-down.
+so clocks 5..14 are the free ring-down.
 Prints cf_error_pct_fs (worst |f0 - f0 drawn| over nine codes, % of fs) and pole_radius_min.
 """
 import os
@@ -14,8 +14,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from sharne import design, ringdown, wave  # noqa: E402
 
 T = 500e-9
-CLOCKS = 25
-FIRST, LAST = 5, 24
+CLOCKS = 15
+FIRST, LAST = 5, 14
 READ_AT = 235e-9
 
 

@@ -652,9 +652,13 @@ signoff/pending, cpu-budget). On a 2-core machine it would not finish within CI'
     (note 43). Scratch runs of code 0 alone (45 clocks, /work/runs/rd): 213 s, old OTA 156 s, Gear 364 s,
     KLU 126 s with the same fit to 1e-10. The ring-down is fitted far inside its rows (cf 0.004% of fs against
     0.1, r 0.9998 against 0.995): refitting that tt record over the first 15, 20, 25 or 30 ring-down clocks
-    moved r by under 1e-5 and the centre by under 1e-4 % of fs at every code. Fix: 4 reset, 1 kick and 20
-    ring-down clocks a code (112.5 us in all), and KLU in the ring-down, wake and active decks (the top bench
-    had it). Not yet run as changed: the CI run is the first.
+    moved r by under 1e-5 and the centre by under 1e-4 % of fs at every code. First fix: 4 reset, 1 kick and
+    20 ring-down clocks a code, and KLU in the ring-down, wake and active decks (the top bench had it). In the
+    clean-clone run of 2c58c55 (ten mismatch samples at tt on that record) a refit of each sample over its
+    first 10 ring-down clocks moved r by at most 4e-5 and the centre by at most 1e-3 % of fs against the fit
+    of 20 (r 0.9997 to 1.0000, cf at most 0.0117 % of fs, against the rows' 0.995 and 0.1 %); the samples took
+    about 10 minutes each and held the macro's benches back at the start of the run. Fix: 10 ring-down clocks,
+    15 clocks a code (67.5 us in all).
 57. **The extracted array's own unit fringe moved k by 5%, and the extraction costs the top bench 32% more CPU.**
     On the extracted array the top bench fitted the input and DAC coefficients at 0.950 to 0.963 of k (tt and
     ss 0 C; 0.9987 to 1.0024 on the schematic): every array unit carries 2.55 fF from its top plate to its own
