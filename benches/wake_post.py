@@ -7,8 +7,11 @@ probe currents of VBN and VBP, DOUT, PD, BIAS_OK.
 
 Each wake is judged when READY rises. The biases and VCM carry a ripple from the switched capacitors (VBN
 feeds the OTAs' CMFB), so each is taken as its mean over a clock: the last reset clock, the one that ends
-on READY's edge, against the settled value, the mean of the per-clock means of clocks 35 to 50 after the
-first READY, whose spread must stay within SETTLED or the run is refused (a moving final value).
+on READY's edge, against the settled value, the median of the per-clock means of clocks 35 to 50 after the
+first READY. The run is refused (a moving final value) if the medians of the first four and of the last four
+of those clocks differ by more than SETTLED scaled to their 12 clocks' distance, so a steady drift trips it at
+the same slope as a spread of SETTLED over the 16 clocks would; a burst inside the window (the idling loop's
+states swinging at the notch and pumping VCM for a few clocks) moves neither the median nor the ends.
 - cm_error_mv: the larger of |(V1P + V1N)/2 - VCM| and |(V2P + V2N)/2 - VCM|, 225 ns after the rising edge
   of READY's clock (late in phase 1, where every switch is at rest), worst wake.
 - bias_error_pct: the largest error of the two branch currents (VBN's and VBP's probes), of VCN (against
@@ -98,19 +101,24 @@ def clock_mean(time, x, start):
     return float(np.mean(np.interp(np.arange(start, start + T, 1e-9), time, x)))
 
 
+ENDS = 4                           # clocks at each end of the window whose medians show a drift
+
+
 def settled(time, sig, first, end):
-    """The settled values: the mean of the clock means of clocks FIRST..LAST after the first READY, whose
-    spread must stay within SETTLED."""
+    """The settled values: the median of the clock means of clocks FIRST..LAST after the first READY, refused
+    when the medians of the window's first and last ENDS clocks differ by more than SETTLED scaled to their
+    distance ((LAST - FIRST + 1 - ENDS) of LAST - FIRST clocks)."""
     if first.edge + (LAST + 1) * T > end:
         raise wave.BadData(f"the settled value ({LAST} clocks after READY) falls after the record or a sleep")
     final = {}
+    scale = (LAST - FIRST + 1 - ENDS) / (LAST - FIRST)
     for name, limit in SETTLED.items():
         means = np.array([clock_mean(time, sig[name], first.edge + k * T) for k in range(FIRST, LAST + 1)])
-        spread = float(np.max(means) - np.min(means))
-        value = float(np.mean(means))
-        if spread > limit * (1.0 if name == "vcm" else abs(value)):
-            raise wave.BadData(f"{name} is not settled: its clock means move {spread:.4g} over clocks {FIRST}..{LAST} "
-                               f"after READY")
+        value = float(np.median(means))
+        drift = float(np.median(means[-ENDS:]) - np.median(means[:ENDS]))
+        if abs(drift) > scale * limit * (1.0 if name == "vcm" else abs(value)):
+            raise wave.BadData(f"{name} is not settled: its clock means move {drift:+.4g} from clocks {FIRST}..{FIRST + ENDS - 1} "
+                               f"to {LAST - ENDS + 1}..{LAST} after READY")
         final[name] = value
     return final
 

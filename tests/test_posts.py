@@ -31,7 +31,8 @@ WAKE_COLUMNS = ("ready", "vcm", "v1p", "v1n", "v2p", "v2n", "vcn", "vcp", "d", "
 
 
 def wake_record(path, stop, sleeps=(), bias_delay=0.0, ready_count=32, ipn_at_ready=-1.015e-6,
-                ipp_at_ready=0.98e-6, vcm_at_ready=0.903, drift=False, dout_in_sleep=False, bias_never=False):
+                ipp_at_ready=0.98e-6, vcm_at_ready=0.903, drift=False, dout_in_sleep=False, bias_never=False,
+                vcm_burst=None, vcm_drift=0.0):
     """A wake record as benches/wake.sp writes it: PD released at 5.1 us and after each sleep (rise, release);
     BIAS_OK high before the first release and bias_delay after each later one; READY ready_count edges after
     the first edge that samples BIAS_OK high; the biases off by the given amounts until 30 us, then settled."""
@@ -58,6 +59,11 @@ def wake_record(path, stop, sleeps=(), bias_delay=0.0, ready_count=32, ipn_at_re
         ready = np.where((time > rise) & (time < back), 0.0, ready)
     early = time < 30e-6
     vcm = np.where(early, vcm_at_ready, 0.9)
+    if vcm_burst is not None:                        # (start, clocks, volts): the idling loop pumping VCM
+        start, clocks, volts = vcm_burst
+        vcm = vcm + np.where((time >= start) & (time < start + clocks * T), volts, 0.0)
+    if vcm_drift:                                    # volts a us from 30 us on
+        vcm = vcm + vcm_drift * np.clip(time - 30e-6, 0, None) * 1e6
     v1p, v1n = vcm + 0.012, vcm + 0.004              # common mode 8 mV above VCM
     v2p, v2n = vcm - 0.003, vcm - 0.001              # 2 mV below
     vcn, vcp = np.full_like(time, 0.9), np.full_like(time, 0.8)
@@ -316,3 +322,21 @@ def test_top_progress_reads_the_last_reference_value(tmp_path):
     log.write_text("\r Reference value :  garbled")
     assert top.simulated_time(str(log)) is None
     assert top.simulated_time(str(tmp_path / "absent.log")) is None
+
+
+def test_wake_settled_value_ignores_a_burst_but_not_a_drift(tmp_path):
+    """A 30 mV burst of VCM for 6 clocks inside the settled window (READY at 21.6 us: clocks 35..50 after it run
+    from 39.1 to 47.1 us) leaves the figures as without it; a drift of 0.16 mV a us (1.28 mV over the window,
+    1.0 mV between its first and last four clocks' medians) is refused, in both signs."""
+    wake = load("wake_post")
+    wake_record(tmp_path / "wake_wake.txt", 48e-6)
+    plain = wake_figures(wake, tmp_path)
+    wake_record(tmp_path / "wake_wake.txt", 48e-6, vcm_burst=(42e-6, 6, 0.03))
+    assert wake_figures(wake, tmp_path)["vcm_error_mv"] == pytest.approx(plain["vcm_error_mv"], abs=1e-6)
+    wake_record(tmp_path / "wake_wake.txt", 48e-6, vcm_burst=(42e-6, 6, -0.03))
+    assert wake_figures(wake, tmp_path)["vcm_error_mv"] == pytest.approx(plain["vcm_error_mv"], abs=1e-6)
+    for slope in (0.16e-3, -0.16e-3):
+        wake_record(tmp_path / "wake_wake.txt", 48e-6, vcm_drift=slope)
+        with pytest.raises(wave.BadData):
+            wake.measure(str(tmp_path), 1.8)
+

@@ -24,57 +24,66 @@ within 1% of its value at least 5 us before PD falls; CODE 9..15 is refused (COD
 
 ## Results
 
-Every figure below is from the transistor-level **schematic** (xschem netlists of the leaf cells with the
-kit's models; no layout yet), made by `signoff run signoff/sharne.toml` in `bash .ci/run` on a clean clone
-(2026-12-21, commit cf8b0f7, 88 minutes on 8 cores with HOME empty). That run's verdict was SIGNOFF FAIL for
-one item, the planted logic fault's build, replaced in the next commit (docs/design-notes.md, Wall times in
-CI); every row was met or open. None is from the model (not built yet) or from an extracted layout. The worst
-over the corners tt 1.8 V 27 C, ss 1.71 V 0 C, ss 1.71 V 70 C and ff 1.89 V 70 C unless the row says otherwise;
-the whole table, collected from that run by tools/results.py, is `docs/results.md`, and `signoff/pending`
-lists every row, cell and fault not met or not built.
+Every figure below is transistor level: the leaf cells' xschem schematics with the kit's models, and the
+tuning array as its **extracted layout** (capacitance only, Magic through `signoff`) in every bench that holds
+it (ringdown, settle, ntf, top, wake, active, pd). None is from the model (not built yet). They come from
+`signoff run signoff/sharne.toml` in `bash .ci/run` on a clean clone of commit 2c58c55 (2026-12-22, 8 cores,
+HOME empty, 111 minutes in all), whose verdict was SIGNOFF FAIL for three things mended or listed since: the
+wake at ss 70 C gave no figure (its post refused VCM while the idling loop swung; the mended post's figures on
+that run's records are in design note 58), the reset_dac_rails goal that this left unmeasured, and the planted
+y-bank short, which patches the array's schematic that no bench simulates any more (signoff/pending). The worst
+over the corners tt 1.8 V 27 C, ss 1.71 V 0 C, ss 1.71 V 70 C and ff 1.89 V 70 C unless the row says
+otherwise; the whole table, collected from that run by tools/results.py, is `docs/results.md`, and
+`signoff/pending` lists every row, cell and fault not met or not built.
 
 | row (limit) | figure | where | status |
 |---|---|---|---|
-| centre frequency (<= 0.1% of fs), ringdown, 10 mismatch samples | 0.0172% of fs | tt, sample 10 | met |
-| pole radius (>= 0.995), ringdown, 10 mismatch samples | 0.99806 | tt, sample 7 | met |
-| OTA settling to 0.05% (<= 150 ns), settle, final value from a 3 us phase | 153.8 ns (145.8 at ss 0 C) | ss 1.71 V 70 C | missed: pending |
-| phase margin, differential (>= 60 deg), stab | 70.6 deg | ff 1.89 V 70 C | met |
-| phase margin, common mode (>= 45 deg), stab | 92.7 deg | ff 1.89 V 70 C | met |
-| VCM buffer phase margin (>= 60 deg), stab | 80.8 deg | ff 1.89 V 70 C | met |
-| integrator CM at READY (<= 20 mV), wake | 12.0 mV | ss 1.71 V 70 C | met |
-| bias at READY (<= 2% of settled), wake: branch currents, VCN, VCP, VCM | 0.43% | ss 1.71 V 70 C | met |
-| VCM at READY (<= 5 mV of settled; project row), wake | 3.6 mV | ss 1.71 V 70 C | met |
-| sleep between sweeps: DOUT, READY low while asleep; READY 32 edges after BIAS_OK; no READY without IBIAS (project rows), wake | 0; 0; 0 (IBIAS rising with PD: 3.0% branch-current error at READY, recorded) | tt | met |
-| power-down current at 70 C (<= 200 nA; stretch 20), pd | 5.49 nA | ff 1.89 V 70 C | met |
-| active current at tt (<= 700 uA), active | 467.4 uA | tt | met |
-| max \|NTF\| (<= 2), ntf, drawn ratios | 2.000000 | all nine codes | met |
-| max \|NTF\| away from DC and fs/2 (<= 2), ntf | 1.9997 | code 0 | met |
+| centre frequency (<= 0.1% of fs), ringdown, 10 mismatch samples | 0.01165% of fs | tt, sample 1 | met |
+| pole radius (>= 0.995), ringdown, 10 mismatch samples | 0.99973 | tt, sample 8 | met |
+| OTA settling to 0.05% (<= 150 ns), settle, final value from a 3 us phase | 143.0 ns (110.0 at tt) | ss 1.71 V 70 C | met |
+| phase margin, differential (>= 60 deg), stab | 65.4 deg | ff 1.89 V 70 C | met |
+| phase margin, common mode (>= 45 deg), stab | 94.5 deg | ff 1.89 V 70 C | met |
+| VCM buffer phase margin (>= 60 deg), stab | 80.9 deg | ff 1.89 V 70 C | met |
+| OTA DC gain at +-0.4 V a side (>= 72 dB; project row), ota_gain | 93.97 dB | ss 1.71 V 70 C | met |
+| integrator CM at READY (<= 20 mV), wake | 3.26 mV (ss 70 C: 3.02, mended post, note 58) | ss 1.71 V 0 C | met at three corners in the run; ss 70 C from the mended post by hand |
+| bias at READY (<= 2% of settled), wake: branch currents, VCN, VCP, VCM | 0.130% (ss 70 C: 0.144, note 58) | tt | as above |
+| VCM at READY (<= 5 mV of settled; project row), wake | 1.17 mV (ss 70 C: 1.23, note 58) | tt | as above |
+| sleep between sweeps: DOUT, READY low while asleep; READY 32 edges after BIAS_OK; no READY without IBIAS (project rows), wake | 0; 0; 0 (IBIAS rising with PD: 2.8% branch-current error at READY, recorded) | tt | met |
+| power-down current at 70 C (<= 200 nA; stretch 20), pd | 6.95 nA | ff 1.89 V 70 C | met |
+| active current at tt (<= 700 uA), active | 483.2 uA | tt | met |
+| max \|NTF\| (<= 2), ntf, drawn ratios of the extracted array | 2.000000 | all nine codes | met |
+| max \|NTF\| away from DC and fs/2 (<= 2), ntf | 1.9997 | | met |
 | codes_ok at tt (= 9), top | 9 (every decision right above 1 mV, DOUT equal to it) | tt | met |
-| codes_ok at every corner (= 9), top | 5 at ss 1.71 V 0 C and 70 C (codes 0, 6, 7, 8: the loop's fitted pole radius 1.0017 to 1.0029); 9 at tt and ff 1.89 V 70 C | ss | missed: pending |
-| comparator offset sigma (<= 1.5 mV; project row), offset, 30 samples | 1.22 mV | tt | met |
-| OTA1 offset sigma (<= 0.5 mV; project row), offset, 30 samples | 0.587 mV | tt | missed: pending |
-| OTA DC gain at +-0.4 V a side (>= 72 dB; project row), ota_gain | 56.9 dB | ss 1.71 V 70 C | missed: pending |
+| codes_ok at every corner (= 9), top | 8 at ss 1.71 V 70 C (code 0: the running loop's fitted radius 1.00105 against its box's 1.00074); 9 at tt, ss 0 C and ff 70 C | ss 70 C | missed: pending |
+| comparator offset sigma (<= 1.5 mV; project row), offset, 30 samples | 1.216 mV | tt | met |
+| OTA1 offset sigma (<= 0.5 mV; project row), offset, 30 samples | 0.463 mV | tt | met |
 | logic bench failures (= 0), Icarus | 0 of 8,677 checks | | met |
 | route violations (= 0), stock flow | 0 | | met |
 | setup / hold slack (>= 0), 5% derate | 149.6 ns / 0.151 ns | slow / fast | met |
 | unknown outputs after reset (= 0), Icarus | 0 | | met |
 | in-band SNDR (>= 52 dB), model | not built | | pending |
 | model against transistors (<= 2% FS), agree | not built | | pending |
+| the drawn array (signoff/tune_array.toml): DRC, LVS, coupling onto TOP1 and the sum nodes (<= 2 fF; project row) | clean; 528 devices and 25 ports matched; under 1e-5 fF | every corner | met (SIGNOFF PASS in that run) |
+
+The drawn tuning array (`make layout-png`, docs/layout.png): the capacitor matrix above, the switch band below.
+
+![The tuning array's layout](docs/layout.png)
 
 ![DOUT's spectrum at code 4](docs/spectrum_code4.png)
 
-DOUT's spectrum at code 4 from the top bench's tt run in the clean-clone CI run of commit cf8b0f7 (schematic,
-the 96 recorded clocks, Hann window, drawn by benches/top.py's own plotting as `make main` draws it; the red
-line is the drawn centre, where the -6 dBFS tone sits; codes_ok's criteria all passed, 103 of 103 decisions
-right above 1 mV). `make main CODE=4` was not rerun after this session's changes.
+DOUT's spectrum at code 4 from the top bench's tt run in the clean-clone CI run of commit 2c58c55 (leaf cells'
+schematics with the extracted tuning array, the 96 recorded clocks, Hann window, drawn by benches/top.py's own
+plotting as `make main` draws it, from that run's record; the red line is the drawn centre, where the -6 dBFS
+tone sits; codes_ok's criteria all passed, 103 of 103 decisions right above 1 mV). `make main CODE=4` itself
+was not rerun on this state.
 
 ## Set-up on a fresh machine
 
 Two commands, from the project's root. The first runs the main job: it builds every view and runs the
-transistor-level modulator at typical at one code (CODE=4 unless given; about 12 minutes of one core: code 4 took 685 s of ngspice CPU at tt in the CI run of cf8b0f7),
+transistor-level modulator at typical at one code (CODE=4 unless given; about 16 minutes of one core: code 4 took 942 s of ngspice CPU at tt in the CI run of 2c58c55),
 printing its figures (the five criteria of codes_ok, the decisions checked against the sum nodes, the CPU
 time) and writing `build/top/spectrum_code4.png`. The second passes the tests (`make test`: the logic's
-benches in Icarus, then pytest, 129 tests).
+benches in Icarus, then pytest, 134 tests).
 
     make main CODE=4
     make test

@@ -380,6 +380,20 @@ sample (30); flow 4; stab, switches, ota_gain, ntf, logic and reset seconds. CPU
 their wall times in the loaded run the whole is about 680 CPU-minutes, against the 200 aimed at (R12 open:
 signoff/pending, cpu-budget). On a 2-core machine it would not finish within CI's two hours.
 
+The same, in `bash .ci/run` on a clean clone of commit 2c58c55 (2026-12-22, started 03:10 UTC, 8 cores, HOME
+empty; the gain-boosted OTA, the drawn array's extraction in every bench, the ring-down at 25 clocks a code):
+**111 minutes in all** (6,664 s; `signoff run signoff/sharne.toml` 6,554 s, `signoff/tune_array.toml` 43 s),
+within CI's 120 with little room. Its verdict was SIGNOFF FAIL: the wake at ss 70 C gave no figure (note 58),
+which also left the reset_dac_rails goal unmeasured; modulator_corners scored 8 at ss 70 C (signoff/pending);
+and the planted y-bank short no longer reaches any bench, since it patches the array's schematic (signoff/
+pending). The commits after it mend the wake's post (note 58), cut the ring-down to 15 clocks a code (note 56)
+and change docs and pending; the clean-clone CI run of the commit that follows them is the first of that state.
+Wall time of each run folder (docs/results.md): top 80 to 83 minutes a corner, started about 30 minutes in
+(after the ten ring-down samples and the first wave of the other benches); ringdown about 10 minutes a sample;
+settle 9 to 10; wake 12 to 20 a corner and 31 at tt; pd about 6; active 12.6; offset about 2.3 a sample (30);
+flow 4; the others seconds. CPU: the top bench printed 148.1 (tt), 148.5 (ss 0 C), 143.4 (ss 70 C) and 141.5
+(ff 70 C) minutes, 582 in all; with the others from their wall times the whole is about 900 CPU-minutes.
+
 ## VCM buffer (vcmbuf)
 
 37. **VCM is now driven by a buffer; the divider is only its reference (R6, note 27).** `cells/vcmbuf`: a
@@ -677,3 +691,17 @@ signoff/pending, cpu-budget). On a 2-core machine it would not finish within CI'
     the coupling row unchanged; DRC and LVS clean (`signoff run signoff/tune_array.toml`). The same 50 clocks
     on an idle machine, side by side: 160.6 s on the schematic, 199.1 s on the first drawing's extraction
     (+24%), 187.2 s on the trimmed one (+17%).
+58. **The wake's post refused VCM at ss 70 C while the idling loop swung.** In the clean-clone run of 2c58c55 the
+    wake at ss 70 C (code 0, no input) gave no figure: "vcm is not settled: its clock means move 0.004515 over
+    clocks 35..50 after READY". VCM's clock means sat at 852.2 mV +- 0.15 mV except clocks 39 to 45 after
+    READY, where the loop's states swung at the notch (v1 to +678 mV, DOUT low for six clocks) and the plates
+    pumped VCM by up to 30 mV inside a clock (clock means 849.8 to 854.3 mV). That is not a moving final value,
+    which is what the spread test was there to refuse (R10). Fix (benches/wake_post.py): the settled value is
+    the median of the 16 clock means, and the run is refused when the medians of the window's first and last
+    four clocks differ by more than the limit scaled to their 12 clocks' distance (a steady drift trips it at
+    the slope the spread test had). Tests: a 30 mV burst of six clocks inside the window, in both signs, leaves
+    every figure as without it; a drift of 0.16 mV a us is refused in both signs; the earlier drifting-probe
+    and missing-record tests still refuse. The post run again on that CI run's records (by hand): ss 70 C
+    cm_error_mv 3.015, bias_error_pct 0.144, vcm_error_mv 1.225; tt 1.459, 0.138, 1.238; ss 0 C 3.261, 0.126,
+    1.072; ff 70 C 0.933, 0.020, 0.186 (the other corners moved by at most 0.07 mV and 0.008% from the mean's
+    figures): every row met.

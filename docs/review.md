@@ -26,9 +26,9 @@ run are in docs/results.md.
 | R7 no estimated wire loads | a wire capacitance with its length and 0.1 fF/um beside the sensitive nodes: the phase lines, v1, v2, the virtual grounds, TOP1, the sum nodes, D/DB (cells/resonator.spice), the bank buses (tune_array), the latch outputs (comparator), the bias lines (bias), the folding and CMFB nodes (ota), the branch plates (sc1, sc2), VCM (vcmbuf) | done; the tuning array is drawn (layout/tune_array.tcl) and every bench simulates its extraction, so its bank-bus estimates went; sc1 and sc2 carry the drawn unit's 2.55 fF top-to-bottom fringe as an estimate (design notes 53, 57) |
 | R8 settling cannot see a slow tail | settle bench: clock 6's phase 2 held 3 us, the final value from its end; tests/test_posts.py: a 0.2% tail of 1 us (reported 1.2 us) and a 0.3% tail of 300 ns (538 ns) | fixed: with the gain-boosted OTA 91.2 ns (tt), 121.2 (ss 0 C), 122.6 (ss 70 C), 83.6 (ff 70 C), hand runs of signoff sim on the arrays' schematic (design notes 51, 52); the clean-clone CI run gives the extracted array's |
 | R9 ring-down at typical clock timing | ringdown bench: the eight phases from clkgen on the bench's clock | fixed: at ss 70 C cf 0.0133 % and r 0.99802 (hand run) |
-| R10 wake judges bias in % of a gate voltage | wake bench: probes on VBN and VBP give branch currents, each bias a clock mean against its settled value (clocks 35 to 50 after READY, whose drift is checked: a moving reference is refused); tests/test_posts.py | fixed: bias_error_pct 0.32 % (VCM the worst; branch currents within 0.06 %) at tt (hand run) |
+| R10 wake judges bias in % of a gate voltage | wake bench: probes on VBN and VBP give branch currents, each bias a clock mean against its settled value (clocks 35 to 50 after READY, whose drift is checked: a moving reference is refused); tests/test_posts.py | fixed: bias_error_pct 0.32 % (VCM the worst; branch currents within 0.06 %) at tt (hand run); the settled value is now the median of the window's clock means, refused on a drift between its ends, after the idling loop's burst at ss 70 C made the spread test refuse a settled VCM (design note 58; tests/test_posts.py) |
 | R11 main job fails for a new user | `make main`: `make tools` checks the tools and installs numpy, matplotlib and pytest if absent (also before `make test`), top --progress prints each run's simulated time every minute, matplotlib is checked before the run, and the figures and spectrum PNG end it | fixed; the fresh-clone run with an empty HOME is the CI run's `make test` and a hand `make main` (not repeated after this change) |
-| R12 whole-macro run slow, CI 103 minutes | top bench: trtol 7 through xtrtol with chgtol 1e-14 and breakpoints where the comparator decides: before P1 and P2 rise, a grid over the strobe and, new, across P2D's fall (design notes 34, 45), KLU; every decision checked against the sum nodes and DOUT against the decision; each code prints its CPU time | open: about 5 s of CPU a running clock (aim 2 s); in the clean-clone CI run of commit cf8b0f7 the top bench took 411 CPU-minutes and the whole run about 680 (estimate) and 88 minutes of wall on 8 cores (docs/design-notes.md, Wall times in CI; signoff/pending: cpu-budget) |
+| R12 whole-macro run slow, CI 103 minutes | top bench: trtol 7 through xtrtol with chgtol 1e-14 and breakpoints where the comparator decides: before P1 and P2 rise, a grid over the strobe and, new, across P2D's fall (design notes 34, 45), KLU; every decision checked against the sum nodes and DOUT against the decision; each code prints its CPU time | open: about 5 s of CPU a running clock (aim 2 s); in the clean-clone CI run of commit cf8b0f7 the top bench took 411 CPU-minutes and the whole run about 680 (estimate) and 88 minutes of wall on 8 cores (docs/design-notes.md, Wall times in CI; signoff/pending: cpu-budget); clean-clone CI run of 2c58c55: 111 minutes on 8 cores, the top bench 582 CPU-minutes with the gain-boosted OTA and the extracted array; the ring-down cut to 15 clocks a code with KLU (design notes 56, 57; signoff/pending, cpu-budget) |
 | R13 schematics from a schematic writer | tools/sch_draft.py and the array's generator are gone; every leaf cell is drawn wired (comparator, tune_array with vectored instances; ota, clkgen, bias, sc1, sc2 redrawn with netgen showing each circuit unchanged; vcmbuf new); doc/ merged into docs/ (docs/second-review.md) | done |
 | R14 late IBIAS wakes the macro half-biased | rtl/sharne_ctrl.sv: the count starts when PD's release and BIAS_OK are both sampled high, a low sample restarts it; logic bench (late BIAS_OK 50 clocks, drops at edges 1, 20, 30, 31), reset test, flow (39 cells, setup 149.6 ns, hold 0.151 ns); wake bench: READY 32 edges after BIAS_OK's first high sample after every release (row sleep_ready_count); the late-IBIAS wake recorded | fixed: in the macro READY rises on edge 33 after PD's release (BIAS_OK 0.72 to 0.75 us after it); IBIAS rising with PD: READY on edge 42 with a 3.0 % branch-current error, recorded (hand run at tt) |
 | OTA gain at swing (at least 72 dB at +-0.4 V a side, every corner) | benches/ota_gain.sp, row ota_gain_at_swing; cells/ota with gain-boosted cascodes (design notes 48 to 52) | met: 94.0 dB at worst (ss 70 C), hand runs; 56.9 dB before the boost |
