@@ -672,7 +672,8 @@ flow 4; the others seconds. CPU: the top bench printed 148.1 (tt), 148.5 (ss 0 C
     first 10 ring-down clocks moved r by at most 4e-5 and the centre by at most 1e-3 % of fs against the fit
     of 20 (r 0.9997 to 1.0000, cf at most 0.0117 % of fs, against the rows' 0.995 and 0.1 %); the samples took
     about 10 minutes each and held the macro's benches back at the start of the run. Fix: 10 ring-down clocks,
-    15 clocks a code (67.5 us in all).
+    15 clocks a code (67.5 us in all). `signoff sim signoff/sharne.toml ringdown --corner tt_1v80_27C --samples 0`
+    on it (extracted array): cf 0.00405 % of fs, r 0.99975 (0.0038 and 0.99979 with 25 clocks a code).
 57. **The extracted array's own unit fringe moved k by 5%, and the extraction costs the top bench 32% more CPU.**
     On the extracted array the top bench fitted the input and DAC coefficients at 0.950 to 0.963 of k (tt and
     ss 0 C; 0.9987 to 1.0024 on the schematic): every array unit carries 2.55 fF from its top plate to its own
@@ -705,3 +706,11 @@ flow 4; the others seconds. CPU: the top bench printed 148.1 (tt), 148.5 (ss 0 C
     cm_error_mv 3.015, bias_error_pct 0.144, vcm_error_mv 1.225; tt 1.459, 0.138, 1.238; ss 0 C 3.261, 0.126,
     1.072; ff 70 C 0.933, 0.020, 0.186 (the other corners moved by at most 0.07 mV and 0.008% from the mean's
     figures): every row met.
+59. **The crossings (`make crossings`, docs/crossings.md).** At commit 7ace32c on 8 cores (27 minutes of wall,
+    181 CPU-minutes): stab, settle, ringdown and pd at the nine crossings beyond CI's corners (ss 0 C at 1.89 V;
+    ff 70 C at 1.71 V; ff 0 C at 1.89 V; sf and fs at 0 C and 70 C, 1.71 V; ss with res and cap low, ff with res
+    and cap high), the tuning array extracted: 36 runs, every row met. Worst: pm_dm 64.3 deg (ss, res and cap
+    low), pm_cm 94.8 deg (ff 0 C), pm_vcm 81.7 deg (ff 70 C 1.71 V), settle 127.4 ns (fs 70 C), ring-down cf
+    0.0084 % of fs (fs 0 C) and r 0.99945 (sf 0 C), power-down 6.83 nA (ff 0 C 1.89 V). The first attempt gave the
+    ring-down no verdict: its locked rows are mismatch rows at the signed-off corners, which a run at a crossing
+    does not judge, so crossings/crossings.toml now judges the same figures against the same limits there.
