@@ -714,3 +714,9 @@ flow 4; the others seconds. CPU: the top bench printed 148.1 (tt), 148.5 (ss 0 C
     0.0084 % of fs (fs 0 C) and r 0.99945 (sf 0 C), power-down 6.83 nA (ff 0 C 1.89 V). The first attempt gave the
     ring-down no verdict: its locked rows are mismatch rows at the signed-off corners, which a run at a crossing
     does not judge, so crossings/crossings.toml now judges the same figures against the same limits there.
+60. **The wake's cases at the other corners (`make wake-cases`).** At commit 7ace32c (started 05:36 UTC, three
+    corners side by side), the cases sleep, late and absent with the mended post (note 58), all rows met:
+    ss 0 C cm 3.193 mV, bias 0.114%, VCM 0.968 mV, no DOUT or READY while asleep, READY on its count after each
+    sleep, late IBIAS 2.567% (READY at edge 44), no READY without IBIAS; ss 70 C cm 2.985 mV, bias 0.139%, VCM
+    1.184 mV, the same zeros, late IBIAS 2.796% (edge 43). ff 70 C had not finished its sleep case at 26 minutes
+    when this was written: not recorded.
