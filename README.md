@@ -40,7 +40,7 @@ otherwise; the whole table, collected from that run by tools/results.py, is `doc
 |---|---|---|---|
 | centre frequency (<= 0.1% of fs), ringdown, 10 mismatch samples | 0.01165% of fs | tt, sample 1 | met |
 | pole radius (>= 0.995), ringdown, 10 mismatch samples | 0.99973 | tt, sample 8 | met |
-| OTA settling to 0.05% (<= 150 ns), settle, final value from a 3 us phase | 143.0 ns (110.0 at tt) | ss 1.71 V 70 C | met |
+| OTA settling to 0.05% (<= 150 ns) from P2's rise, largest step (0.57 FS, code 8), settle, final value from a 3 us phase | 143.0 ns (110.0 at tt) | ss 1.71 V 70 C | met |
 | phase margin, differential (>= 60 deg), stab | 65.4 deg | ff 1.89 V 70 C | met |
 | phase margin, common mode (>= 45 deg), stab | 94.5 deg | ff 1.89 V 70 C | met |
 | VCM buffer phase margin (>= 60 deg), stab | 80.9 deg | ff 1.89 V 70 C | met |

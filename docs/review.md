@@ -32,3 +32,4 @@ run are in docs/results.md.
 | R13 schematics from a schematic writer | tools/sch_draft.py and the array's generator are gone; every leaf cell is drawn wired (comparator, tune_array with vectored instances; ota, clkgen, bias, sc1, sc2 redrawn with netgen showing each circuit unchanged; vcmbuf new); doc/ merged into docs/ (docs/second-review.md) | done |
 | R14 late IBIAS wakes the macro half-biased | rtl/sharne_ctrl.sv: the count starts when PD's release and BIAS_OK are both sampled high, a low sample restarts it; logic bench (late BIAS_OK 50 clocks, drops at edges 1, 20, 30, 31), reset test, flow (39 cells, setup 149.6 ns, hold 0.151 ns); wake bench: READY 32 edges after BIAS_OK's first high sample after every release (row sleep_ready_count); the late-IBIAS wake recorded | fixed: in the macro READY rises on edge 33 after PD's release (BIAS_OK 0.72 to 0.75 us after it); IBIAS rising with PD: READY on edge 42 with a 3.0 % branch-current error, recorded (hand run at tt) |
 | OTA gain at swing (at least 72 dB at +-0.4 V a side, every corner) | benches/ota_gain.sp, row ota_gain_at_swing; cells/ota with gain-boosted cascodes (design notes 48 to 52) | met: 94.0 dB at worst (ss 70 C), hand runs; 56.9 dB before the boost |
+| OTA settling's start and step unstated | README results table: timed from P2's rise (clkgen's delay after CLK's fall), largest step (0.57 FS, code 8) | done (documents) |
