@@ -1,7 +1,7 @@
 # Review table
 
-One line for each finding of the plan's design review (F1 to F9) and of the review of the first landing (R1 to
-R14): the bench, test or run that covers it in this project, and where it stands. "Schematic" means the
+One line for each finding of the plan's design review (F1 to F9) and of the reviews of the first landing (R1 to
+R14) and the third (R15 to R26): the bench, test or run that covers it in this project, and where it stands. "Schematic" means the
 transistor-level schematic netlists; the tuning array is simulated as its extracted layout wherever a bench holds it (design note 53). Runs named "hand run" were
 made outside CI with `python3 benches/top.py` or `signoff sim` on 2026-12-21 and 2026-12-22; figures from the clean-clone CI
 run are in docs/results.md.
@@ -32,4 +32,16 @@ run are in docs/results.md.
 | R13 schematics from a schematic writer | tools/sch_draft.py and the array's generator are gone; every leaf cell is drawn wired (comparator, tune_array with vectored instances; ota, clkgen, bias, sc1, sc2 redrawn with netgen showing each circuit unchanged; vcmbuf new); doc/ merged into docs/ (docs/second-review.md) | done |
 | R14 late IBIAS wakes the macro half-biased | rtl/sharne_ctrl.sv: the count starts when PD's release and BIAS_OK are both sampled high, a low sample restarts it; logic bench (late BIAS_OK 50 clocks, drops at edges 1, 20, 30, 31), reset test, flow (39 cells, setup 149.6 ns, hold 0.151 ns); wake bench: READY 32 edges after BIAS_OK's first high sample after every release (row sleep_ready_count); the late-IBIAS wake recorded | fixed: in the macro READY rises on edge 33 after PD's release (BIAS_OK 0.72 to 0.75 us after it); IBIAS rising with PD: READY on edge 42 with a 3.0 % branch-current error, recorded (hand run at tt) |
 | OTA gain at swing (at least 72 dB at +-0.4 V a side, every corner) | benches/ota_gain.sp, row ota_gain_at_swing; cells/ota with gain-boosted cascodes (design notes 48 to 52) | met: 94.0 dB at worst (ss 70 C), hand runs; 56.9 dB before the boost |
+| R15 OTA1 not recovered from phase 1's load step | nothing yet: no row on v1 at P1's fall, no change to OTA1's current or boost loops | open: modulator_corners 8 of 9 at ss 70 C (signoff/pending) |
+| R16 folding current below the tail current | nothing yet: cells/ota unchanged; the settle bench still reads v1 only, in phase 2, at code 8 | open |
+| R17 gain-boost loops' stability not shown | the locked row boost_phase_margin is copied in; stab does not yet break the boost loops | open: signoff/pending (sharne:spec:boost_phase_margin) |
+| R18 virtual-ground switches checked only within VCM +-0.1 V | nothing yet: benches/switches.sp sweeps the same ranges as before | open |
+| R19 codes_ok noise criterion fails correct loops | nothing yet: sharne/codes.py's noise limit and the record's length unchanged | open |
+| R20 CPU budget and its unit | the cpu-budget reason states the 180 CPU-minute budget counted bench by bench alone; no bench measured alone yet, no solver change | open: signoff/pending (cpu-budget) |
+| R21 decks' stated tolerance and by-hand corners | nothing yet: wake.sp and active.sp unchanged; top.py's by-hand corners unchanged | open |
+| R22 array common-centroid only as a pair | nothing yet: layout/tune_array.tcl's placement unchanged | open |
+| R23 the array's coupling row cannot fail | nothing yet: signoff/tune_array.toml's aggressors and victims unchanged | open |
+| R24 MIM contact counted twice | nothing yet: sc1 and sc2 still carry 2.55 fF a unit | open |
+| R25 planted y-bank short reaches no bench | nothing yet: no second circuit fault in a simulated schematic | open: signoff/pending (sharne:faults:ybank_short) |
+| R26 smaller items (Cvcm, stab's ideal switches, ntf side P only) | nothing yet | open |
 | OTA settling's start and step unstated | README results table: timed from P2's rise (clkgen's delay after CLK's fall), largest step (0.57 FS, code 8) | done (documents) |
