@@ -16,7 +16,7 @@ run are in docs/results.md.
 | F6 standard-Vt switches dead mid-range | every switch carrying u, v1, v2 or VCM is an lvt transmission gate; benches/switches.sp: a .dc sweep of each of 15 kinds of switch over the range it carries, its least conductance and its time constant with what it drives, every corner (stretch row switch_tau_max, 10 ns; design note 40) | every lvt gate conducts over its range (least: the input gate, 121 uS at ss 0 C); the RC bounds reach 30.5 ns at ss 0 C (cell 2's virtual-ground switch), where the settle bench, which includes them, gives 113 ns against 150 |
 | F7 late or missing IBIAS | BIAS_OK holds READY low and the 32-clock count starts only when PD's release and BIAS_OK are both sampled high (rtl/sharne_ctrl.sv; tests/logic/bench.sv: late, absent, restarting and dropping BIAS_OK, failures = 0 in 8,677 checks); the wake bench at typical runs IBIAS rising with PD (tau 6 us) and IBIAS absent (benches/wake.sp, macro_run.py wake; rows absent_ibias_no_ready, and late_bias_error_pct recorded) | done at typical in CI; the other corners by `make wake-cases` (not run yet) |
 | F8 comparator decides on a balanced input | held in precharge, tail off, latch at d = -1 while HOLD or PD is high; HOLD is RST one clock later from the sequencer (rtl/sharne_ctrl.sv; tests/logic/bench.sv checks it every cycle), taken into the comparator through a latch open only while P2D is low (design notes 32, 33); comparator_char: held clocks keep DOUT = 0; the top bench fails a code whose comparator strobes in the first clock after RST falls (`benches/top.py`, tested in tests/test_posts.py; none did in the hand runs at tt, ss 0 C and ff 70 C); pd with the clock stopped high and low; wake counts reset clocks whose D or DB sit off a rail (goal: 0) | fixed; pd and wake in CI (docs/results.md) |
-| F9 CI time | the top record is 8 + 96 clocks after the 32 reset clocks (R1's statistics), the logic in d_cosim, the clock started one clock before PD falls; each code prints its CPU time; the CPU and wall times of every bench are in docs/design-notes.md | recorded: the clean-clone CI run of commit 9682c40 took 77.5 minutes on 8 cores; the whole `signoff run` is about 570 CPU-minutes against the 200 aimed at (signoff/pending: cpu-budget) |
+| F9 CI time | the top record is 8 + 96 clocks after the 32 reset clocks (R1's statistics), the logic in d_cosim, the clock started one clock before PD falls; each code prints its CPU time; the CPU and wall times of every bench are in docs/design-notes.md | recorded: the clean-clone CI run of commit 9682c40 took 77.5 minutes on 8 cores; the whole `signoff run` is about 570 CPU-minutes against the budget of 180, counted bench by bench alone (R20; signoff/pending: cpu-budget) |
 | R1 noise criterion mostly chance | `sharne/codes.py`: the plan's five criteria, noise against the median of the ideal ensemble, a loop criterion fitting the recorded states (u and d coefficients within 5% of k, cell 2 within 1%, the fitted resonator in the locked rows' box widened by three standard errors, DOUT against the sign of y above 10 mFS, DOUT's crossings); `tests/test_codes.py`: a fault that each criterion alone catches (swing: opposite OTA offsets; tone: Cin and Cdac 4.5% apart; density: same-sign offsets; loop: k halved, the notch 1% of fs off either way, a comparator wrong in 6% of clocks at y under 80 mFS; noise: a spur fs/96 from the centre), the plan's six faults below 9; `top.evaluate` on a synthetic record with a known input phase (tests/test_posts.py); tools/codes_stats.py: a loop within the rows scores 9 of 9 in 94% of 200 seeded trials at 96 clocks (70% at 64, 100% at 256) | done; the plan's faults are each caught by the loop criterion among others, so swing, tone, density and noise each have a case of their own |
 | R2 sum network shares cell 1's nodes | cells/tune_array: the sum network on its own bottom plates and switches (YQP, YG1P..YG4P, YBP, YSP and the N side's), sized for its own load; the array alone at code 8 leaves 5e-6 of y 14 ns after P2D at ss 0 C against 23% before (design note 31); ntf 2.000000 on the new netlist; the planted fault (one y-bank unit short) raises it to 2.25 | fixed |
 | R3 DOUT changes more than once a clock | `sharne/record.py` counts DOUT's crossings a clock, inside and outside its decision window, and criterion 4 allows one inside and none outside; `sharne/decide.py` checks every decision of a run against the sum nodes before its strobe (tests/test_decide.py); the top bench's step control (design note 34): chgtol 1e-14, breakpoints 3 and 2 ns before every clock edge, a 0.3 ns grid over each decision from the corner's own strobe timing, and breakpoints 1.0 and 0.4 ns before P1 and P2 rise from the same timing run (design note 36) | fixed: in the clean-clone CI run of commit 9682c40 (2026-12-21) all 3,708 decisions of the 36 code runs were right above 1 mV and DOUT crossed only in its window, at every corner; before the edge breakpoints, one swapped latch state in about 900 recorded clocks (design note 36) |
